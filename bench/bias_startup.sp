@@ -1,0 +1,34 @@
+bias_ref start-up from all nodes at zero
+
+* via_en 0 ramps the supply with en following it, via_en 1 ramps en at a steady supply
+.param tsup={via_en*1u + (1-via_en)*tramp}
+.param ten={via_en*20u + 1n}
+
+* supply behind 10 ohm
+vsup sup 0 pwl(0 0 {tsup} {vdd})
+rsup sup vdd 10
+vidd vdd vddref 0
+
+* static pins through 10 kohm, code 1000
+ven enr 0 pwl(0 0 {ten} 0 {ten+tramp} {vdd})
+ren enr en 10k
+rt3 vdd trim3 10k
+rt2 0 trim2 10k
+rt1 0 trim1 10k
+rt0 0 trim0 10k
+
+xdut vddref 0 en trim0 trim1 trim2 trim3 ib1 ib2 bias_ref
+
+* ota bias diodes, bench only
+xpl1 nd1 nd1 vdd vdd sg13_lv_pmos w=2u l=4u
+vm1 nd1 ib1 0
+xpl2 nd2 nd2 vdd vdd sg13_lv_pmos w=2u l=4u
+vm2 nd2 ib2 0
+
+.options method=gear reltol=1e-4
+.tran {(ten+tramp+300u)/2000} {ten+tramp+300u} uic
+
+* settled current, averaged over the last 50 us
+.meas tran iref_avg avg i(vm1) from={ten+tramp+250u} to={ten+tramp+300u}
+.meas tran iref_ua param='iref_avg*1e6'
+.end

@@ -1,0 +1,12 @@
+filter_1k: 1 kHz gain and distortion of sc_lowpass at 250 mV peak
+.include $ROOT/circuit/sc_lowpass.spice
+.include $ROOT/bench/filter_pins.spice
+
+vsignal signal 0 sin({vagnd} 0.25 1k 0)
+
+.control
+save v(clk) v(vin) v(conv)
+tran 1u 1.76m
+wrdata filter_1k.dat v(clk) v(vin) v(conv)
+.endc
+.end

@@ -1,0 +1,32 @@
+* supplies and pins
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference reference 0 {vagnd}
+rreference reference agnd 1k
+* clk starts high, so the operating point is taken in phase 1, where no plate floats
+vclock clock 0 pulse({vdd} 0 12.5u 5n 5n 12.495u 25u)
+rclock clock clk 500
+venable enable 0 {vdd}
+renable enable en 10k
+vhigh high 0 {vdd}
+rtrim3 high trim3 10k
+rtrim2 vss trim2 10k
+rtrim1 vss trim1 10k
+rtrim0 vss trim0 10k
+rsignal signal vin 1k
+
+xdut vdd vss agnd clk en trim0 trim1 trim2 trim3 vin vout p2 p2b sc_lowpass
+
+* converter: 2 pF that samples vout while p2 is high, holds, and is reset to agnd in mid phase 1
+xnsample vout p2 conv vss sg13_lv_nmos w=1u l=0.13u
+xpsample vout p2b conv vdd sg13_lv_pmos w=2u l=0.13u
+vreset reset_source 0 pulse(0 {vdd} 3u 5n 5n 6u 25u)
+rreset reset_source reset 500
+vresetb reset_b_source 0 pulse({vdd} 0 3u 5n 5n 6u 25u)
+rresetb reset_b_source reset_b 500
+xnreset conv reset agnd vss sg13_lv_nmos w=1u l=0.13u
+xpreset conv reset_b agnd vdd sg13_lv_pmos w=2u l=0.13u
+xcsample conv vss cap_cmim w=36.46u l=36.46u
+
+* defined start with both integrators at agnd
+.ic v(xdut.u1)={vagnd} v(xdut.vg1)={vagnd} v(vout)={vagnd} v(xdut.vg2)={vagnd} v(conv)={vagnd}

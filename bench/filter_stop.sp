@@ -1,0 +1,13 @@
+filter_stop: attenuation of sc_lowpass at {fin} against 1 kHz, 100 mV peak each
+.include $ROOT/circuit/sc_lowpass.spice
+.include $ROOT/bench/filter_pins.spice
+
+vsignal signal tone 0 sin(0 0.1 1k 0)
+vstop tone 0 sin({vagnd} 0.1 {fin} 0)
+
+.control
+save v(clk) v(vin) v(conv)
+tran 1u 1.76m
+wrdata filter_stop.dat v(clk) v(vin) v(conv)
+.endc
+.end

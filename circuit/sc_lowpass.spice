@@ -1,0 +1,21 @@
+* sc_lowpass
+* p2 and p2b are brought out so that the converter samples vout only once C7's top plate has opened.
+.subckt sc_lowpass vdd vss agnd clk en trim0 trim1 trim2 trim3 vin vout p2 p2b
+xbias vdd vss en trim0 trim1 trim2 trim3 ib1 ib2 bias_ref
+xclock vdd vss clk en p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
+xcore vdd vss agnd vin vg1 u1 vg2 vout p1 p1b p1e p1eb p2 p2b p2e p2eb sc_core
+xota1 vdd vss agnd vg1 u1 ib1 ota
+xota2 vdd vss agnd vg2 vout ib2 ota
+
+* estimated wire loads between blocks
+cw_ib1 ib1 vss 10f
+cw_ib2 ib2 vss 10f
+cw_p1 p1 vss 20f
+cw_p1b p1b vss 20f
+cw_p1e p1e vss 10f
+cw_p1eb p1eb vss 10f
+cw_p2 p2 vss 20f
+cw_p2b p2b vss 20f
+cw_p2e p2e vss 10f
+cw_p2eb p2eb vss 10f
+.ends sc_lowpass

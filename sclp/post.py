@@ -1,0 +1,82 @@
+"""Figures of the filter benches from the waveforms that their decks write."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import capacitors, measure
+
+SETTLE_S = 0.75e-3
+# the converter holds its sample from the fall of p2 until its reset 3 us into phase 1
+HOLD_READ_S = 1e-6
+
+
+def converter_samples(path, settle=SETTLE_S):
+    """vin at the falling clk edges and the converter's capacitor at the rising ones, over whole periods."""
+    time, waves = measure.read_columns(path, ["clk", "vin", "conv"])
+    level = (waves["clk"].max() + waves["clk"].min()) / 2
+    if waves["clk"].max() - waves["clk"].min() < 0.5:
+        raise measure.MeasurementError(f"{path}: clk does not toggle")
+    rising = measure.crossings(time, waves["clk"], level, rising=True)
+    falling = measure.crossings(time, waves["clk"], level, rising=False)
+    rising = rising[rising > settle]
+    falling = falling[(falling > settle) & (falling < rising[-1] - 2 * HOLD_READ_S)] if len(rising) else falling[:0]
+    if len(falling) < 8:
+        raise measure.MeasurementError(f"{path}: only {len(falling)} clock periods after {settle:g} s")
+    # each output read ends the phase 2 that follows a vin sample
+    rising = np.array([rising[rising > edge][0] for edge in falling])
+    vin = measure.sample(time, waves["vin"], falling)
+    out = measure.sample(time, waves["conv"], rising + HOLD_READ_S)
+    return falling, vin, rising, out
+
+
+def clock_rate(instants):
+    return 1 / np.median(np.diff(instants))
+
+
+def gain_error(path, frequency=1e3):
+    vin_t, vin, out_t, out = converter_samples(path)
+    input_amplitude, _, _ = measure.tone_fit(vin_t, vin, [frequency])
+    output_amplitude, _, _ = measure.tone_fit(out_t, out, [frequency])
+    gain = 20 * np.log10(output_amplitude[0] / input_amplitude[0])
+    ideal = float(capacitors.gain_db(frequency))
+    thd = measure.distortion_dbc(out_t, out, frequency, clock_rate(out_t))
+    return {"gain_db": gain, "gain_err_db": gain - ideal, "thd_dbc": thd}
+
+
+def attenuation(path, stop_hz, pass_hz=1e3):
+    vin_t, vin, out_t, out = converter_samples(path)
+    input_amplitude, _, _ = measure.tone_fit(vin_t, vin, [pass_hz, stop_hz])
+    output_amplitude, _, _ = measure.tone_fit(out_t, out, [pass_hz, stop_hz])
+    gains = 20 * np.log10(output_amplitude / input_amplitude)
+    return {"atten_db": gains[0] - gains[1], "gain_db": gains[0]}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["filter_1k", "filter_stop"])
+    parser.add_argument("--data", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--fin", type=float, help="stopband tone in Hz (default: $SIGNOFF_FIN)")
+    args = parser.parse_args()
+    data = Path(args.data or Path(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat"))
+    try:
+        if args.bench == "filter_1k":
+            result = gain_error(data)
+            names = ["gain_err_db", "thd_dbc"]
+        else:
+            fin = args.fin if args.fin is not None else os.environ.get("SIGNOFF_FIN")
+            if fin is None:
+                raise measure.MeasurementError("no stopband frequency given (--fin or SIGNOFF_FIN)")
+            result = attenuation(data, float(fin))
+            names = ["atten_db"]
+    except (measure.MeasurementError, ValueError) as error:
+        sys.exit(f"{args.bench}: {error}")
+    for name in names:
+        print(f"{name} = {result[name]:.4f}")
+
+
+if __name__ == "__main__":
+    main()
