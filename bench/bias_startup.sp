@@ -1,4 +1,4 @@
-bias_ref start-up from all nodes at zero
+bias_startup: bias_ref start-up from all nodes at zero, loaded by both otas
 
 * via_en 0 ramps the supply with en following it, via_en 1 ramps en at a steady supply
 .param tsup={via_en*1u + (1-via_en)*tramp}
@@ -19,10 +19,14 @@ rt0 0 trim0 10k
 
 xdut vddref 0 en trim0 trim1 trim2 trim3 ib1 ib2 bias_ref
 
-* ota bias diodes, bench only
-xpl1 nd1 nd1 vdd vdd sg13_lv_pmos w=2u l=4u
+* both otas as loads, inputs at agnd
+vreference reference 0 {vagnd}
+rreference reference agnd 1k
+xload1 vdd 0 agnd agnd out1 nd1 ota
+xload2 vdd 0 agnd agnd out2 nd2 ota
+cload1 out1 0 7p
+cload2 out2 0 10p
 vm1 nd1 ib1 0
-xpl2 nd2 nd2 vdd vdd sg13_lv_pmos w=2u l=4u
 vm2 nd2 ib2 0
 
 .options method=gear reltol=1e-4

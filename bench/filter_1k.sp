@@ -1,6 +1,7 @@
 filter_1k: 1 kHz gain and distortion of sc_lowpass at 250 mV peak
 .include $ROOT/circuit/sc_lowpass.spice
 .include $ROOT/bench/filter_pins.spice
+.param code=8
 
 vsignal signal 0 sin({vagnd} 0.25 1k 0)
 

@@ -8,11 +8,14 @@ vclock clock 0 pulse({vdd} 0 12.5u 5n 5n 12.495u 25u)
 rclock clock clk 500
 venable enable 0 {vdd}
 renable enable en 10k
-vhigh high 0 {vdd}
-rtrim3 high trim3 10k
-rtrim2 vss trim2 10k
-rtrim1 vss trim1 10k
-rtrim0 vss trim0 10k
+vtrim3 level3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vtrim2 level2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim1 level1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim0 level0 0 {vdd * (code - 2 * floor(code / 2))}
+rtrim3 level3 trim3 10k
+rtrim2 level2 trim2 10k
+rtrim1 level1 trim1 10k
+rtrim0 level0 trim0 10k
 rsignal signal vin 1k
 
 xdut vdd vss agnd clk en trim0 trim1 trim2 trim3 vin vout p2 p2b sc_lowpass

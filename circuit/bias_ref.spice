@@ -39,7 +39,8 @@ xmp6 vcas enb vss vss sg13_lv_nmos w=0.5u l=1u ; turns the output cascodes off i
 * with the whole gate area of an instance, so groups draw apart as separate instances should.
 xmc1 ib1 vcas s1 vss sg13_lv_nmos w=5u l=2u ; cascode, also the enable switch
 * 27 units, always on
-xmu1b s1 vgn vss vss sg13_lv_nmos w=40.5u l=12u ng=27 ; 27 units, never switched
+xmt1b s1 en d1b vss sg13_lv_nmos w=27u l=1u ng=27 ; always on, so the base units see the drop of the switched ones
+xmu1b d1b vgn vss vss sg13_lv_nmos w=40.5u l=12u ng=27
 * 1 unit, switched by trim0
 xmt1t0 s1 trim0 d1t0 vss sg13_lv_nmos w=1u l=1u ng=1 ; one 1u x 1u finger a unit keeps drop and off leakage in proportion
 xmu1t0 d1t0 vgn vss vss sg13_lv_nmos w=1.5u l=12u ng=1
@@ -56,7 +57,8 @@ xmu1t3 d1t3 vgn vss vss sg13_lv_nmos w=12u l=12u ng=8
 * trim mirror of ib2
 xmc2 ib2 vcas s2 vss sg13_lv_nmos w=5u l=2u ; cascode, also the enable switch
 * 27 units, always on
-xmu2b s2 vgn vss vss sg13_lv_nmos w=40.5u l=12u ng=27 ; 27 units, never switched
+xmt2b s2 en d2b vss sg13_lv_nmos w=27u l=1u ng=27
+xmu2b d2b vgn vss vss sg13_lv_nmos w=40.5u l=12u ng=27
 * 1 unit, switched by trim0
 xmt2t0 s2 trim0 d2t0 vss sg13_lv_nmos w=1u l=1u ng=1
 xmu2t0 d2t0 vgn vss vss sg13_lv_nmos w=1.5u l=12u ng=1
@@ -85,10 +87,12 @@ cws1 s1 vss 5f
 cws2 s2 vss 5f
 cwib1 ib1 vss 10f ; to the ota
 cwib2 ib2 vss 10f ; to the ota
+cwd1b d1b vss 5f
 cwd1t0 d1t0 vss 2f
 cwd1t1 d1t1 vss 2f
 cwd1t2 d1t2 vss 2f
 cwd1t3 d1t3 vss 2f
+cwd2b d2b vss 5f
 cwd2t0 d2t0 vss 2f
 cwd2t1 d2t1 vss 2f
 cwd2t2 d2t2 vss 2f

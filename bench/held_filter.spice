@@ -1,0 +1,40 @@
+* the blocks as sc_lowpass connects them, with a loop break at each OTA's inverting gate
+xbias vdd vss en trim0 trim1 trim2 trim3 ib1 ib2 bias_ref
+xclock vdd vss clk en p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
+xcore vdd vss agnd vin vg1 u1 vg2 vout p1 p1b p1e p1eb p2 p2b p2e p2eb sc_core
+xota1 vdd vss agnd gate1 u1 ib1 ota
+xota2 vdd vss agnd gate2 vout ib2 ota
+vbreak1 gate1 vg1 dc 0 ac 0
+vbreak2 gate2 vg2 dc 0 ac 0
+cw_ib1 ib1 vss 10f
+cw_ib2 ib2 vss 10f
+
+* bench-only dc paths across C4 and C2, three decades below crossover and noiseless
+rdc1 u1 vg1 50meg noisy=0
+rdc2 vout vg2 50meg noisy=0
+
+* pins, clk held high for phase 1 and low for phase 2
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference reference 0 {vagnd}
+rreference reference agnd 1k
+vclock clock 0 {vdd * (2 - phase)}
+rclock clock clk 500
+venable enable 0 {vdd}
+renable enable en 10k
+vhigh high 0 {vdd}
+rtrim3 high trim3 10k
+rtrim2 vss trim2 10k
+rtrim1 vss trim1 10k
+rtrim0 vss trim0 10k
+vsignal signal 0 {vagnd}
+rsignal signal vin 1k
+
+* converter load on vout in phase 2
+xnsample vout p2 conv vss sg13_lv_nmos w=1u l=0.13u
+xpsample vout p2b conv vdd sg13_lv_pmos w=2u l=0.13u
+xcsample conv vss cap_cmim w=36.46u l=36.46u
+rreset conv agnd 1g
+
+* C7's top plate floats in phase 2, so every node gets a 1 TOhm shunt to give it a dc level
+.options rshunt=1e12

@@ -1,0 +1,76 @@
+"""Runs of the whole macro for command benches, on the netlist and models that signoff hands over."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BIAS_DIODE = "@n.xdut.xota1.xmb.nsg13_lv_pmos[ids]"
+
+
+class SimulationError(Exception):
+    pass
+
+
+def signoff_files():
+    """The header and netlist that signoff wrote for this corner and sample, and the run folder."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run this as a signoff command bench")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    return header, netlist, folder
+
+
+def idle_deck(header, netlist, code, duration):
+    """The macro with its pins as in the filter benches, vin held at agnd, at one trim code."""
+    return "\n".join([
+        f"sc_lowpass idle at trim code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/circuit/sc_lowpass.spice",
+        f".include {ROOT}/bench/filter_pins.spice",
+        f".param code={code}",
+        "vsignal signal 0 {vagnd}",
+        ".control",
+        f"save v(clk) i(vsupply) {BIAS_DIODE}",
+        f"tran 1u {duration}",
+        f"wrdata idle.dat v(clk) i(vsupply) {BIAS_DIODE}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run(deck, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    for old in folder.glob("*.dat"):
+        old.unlink()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "Error" in log or "source stepping failed" in log:
+        raise SimulationError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    return log
+
+
+def idle_currents(header, netlist, folder, code, duration=150e-6, settle=50e-6):
+    """Supply current and reference current at one code, averaged over whole clock periods after settle."""
+    run(idle_deck(header, netlist, code, duration), folder, f"idle_code{code}")
+    time, waves = measure.read_columns(Path(folder) / "idle.dat", ["clk", "supply", "reference"])
+    level = (waves["clk"].max() + waves["clk"].min()) / 2
+    edges = measure.crossings(time, waves["clk"], level, rising=True)
+    start, stop = measure.whole_periods(edges, settle, time[-1])
+    supply = -measure.average(time, waves["supply"], start, stop) * 1e6
+    reference = measure.average(time, waves["reference"], start, stop) * 1e6
+    if not np.isfinite(supply) or not np.isfinite(reference):
+        raise SimulationError("supply or reference current is not finite")
+    return supply, abs(reference)

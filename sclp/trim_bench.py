@@ -1,0 +1,30 @@
+"""The trim command bench: runs the trim program on the simulated macro and prints the trimmed currents."""
+
+import sys
+
+from . import macro, measure, trim
+
+
+def main():
+    try:
+        header, netlist, folder = macro.signoff_files()
+        currents = {}
+
+        def read(code):
+            currents[code] = macro.idle_currents(header, netlist, folder / f"code{code}", code)
+            return currents[code][0]
+
+        code, readings, target = trim.choose(read)
+    except (macro.SimulationError, measure.MeasurementError, trim.TrimError) as error:
+        sys.exit(f"trim: {error}")
+    for step, value in sorted(readings.items()):
+        print(f"read code {step}: {value:.4f} uA")
+    supply, reference = currents[code]
+    print(f"code = {code}")
+    print(f"target_idd_ua = {target:.4f}")
+    print(f"idd_ua = {supply:.4f}")
+    print(f"iref_ua = {reference:.4f}")
+
+
+if __name__ == "__main__":
+    main()
