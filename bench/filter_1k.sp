@@ -7,7 +7,7 @@ vsignal signal 0 sin({vagnd} 0.25 1k 0)
 
 .control
 save v(clk) v(vin) v(conv)
-tran 1u 1.76m
+tran 0.5u 1.76m
 wrdata filter_1k.dat v(clk) v(vin) v(conv)
 .endc
 .end

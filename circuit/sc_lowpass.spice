@@ -7,6 +7,11 @@ xcore vdd vss agnd vin vg1 u1 vg2 vout p1 p1b p1e p1eb p2 p2b p2e p2eb sc_core
 xota1 vdd vss agnd vg1 u1 ib1 ota
 xota2 vdd vss agnd vg2 vout ib2 ota
 
+* agnd decoupling, 2 pF
+* The switches dump up to a picocoulomb into agnd at each edge, and the reference buffer sits behind
+* 1 kOhm, so agnd is held locally and settles within a few ns.
+xdecouple agnd vss cap_cmim w=36.46u l=36.46u
+
 * estimated wire loads between blocks
 cw_ib1 ib1 vss 10f
 cw_ib2 ib2 vss 10f

@@ -41,7 +41,7 @@ def idle_deck(header, netlist, code, duration):
         "vsignal signal 0 {vagnd}",
         ".control",
         f"save v(clk) i(vsupply) {BIAS_DIODE}",
-        f"tran 1u {duration}",
+        f"tran 0.5u {duration}",
         f"wrdata idle.dat v(clk) i(vsupply) {BIAS_DIODE}",
         ".endc",
         ".end",

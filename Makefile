@@ -1,0 +1,38 @@
+PYTHON ?= python3
+CONFIG := signoff/sc_lowpass.toml
+
+.PHONY: deps tables core check-core unit signoff test filter clean
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# sizing tables from ngspice sweeps
+tables:
+	$(PYTHON) -m sclp.gmid --out build/tables
+	$(PYTHON) -m sclp.delay_tables
+
+# unit capacitors of sc_core from the counts table
+core:
+	$(PYTHON) -m sclp.capacitors
+
+check-core:
+	$(PYTHON) -m sclp.capacitors --check
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# the project's test command, as run by CI
+test: tables check-core unit
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# the whole filter at the typical corner, figures only
+filter: deps
+	signoff sim $(CONFIG) filter_1k --corner tt --samples 0
+	signoff sim $(CONFIG) filter_stop --corner tt --samples 0
+
+clean:
+	rm -rf build

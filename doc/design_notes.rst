@@ -1,0 +1,78 @@
+Design notes
+============
+
+Failures met while designing, with their cause and fix. Figures are from schematic runs at the corner named.
+
+OTA
+---
+
+DC gain of the plain two-stage OTA
+   It reached 67.3 dB at ff_hot and 69.8 dB at tt (out at 0.45 V), against 70 dB. The sg13_lv NMOS has an Early
+   voltage of only 2 to 3 V at these drain voltages, even at L = 8 to 16 um. An NMOS cascode on the second stage,
+   biased by a 0.25 uA branch, added about 15 dB.
+
+DC gain at ff_hot with out at 0.2 V
+   69.2 dB, because the first-stage output sat only 0.16 V above ground at 85 C and starved the mirror. A
+   narrower, shorter second-stage NMOS lifts that node, and the mirror uses L = 12 um. The figure is now 71.0 dB.
+
+Phase margin below 60 degrees
+   With the first long second-stage device the margin fell to 56 degrees at ff_hot. A shorter device and a
+   nulling resistor raised from 40 to 83 kOhm bring tt to about 71 degrees on the stand-alone loads.
+
+Bias reference
+--------------
+
+Trim mirror gain without cascodes
+   Code 8 came out 20 to 32 % above the design ratio and moved 6 % over the supply range, because the unit
+   drains sat 0.45 V above the diode's. Output cascodes with their own bias branch hold the unit drains near the
+   diode's drain.
+
+Cascode bias too low
+   The first bias put the unit drains below vgn at ff_hot and cut the gain to 0.88. The bias diode now runs at a
+   lower current density.
+
+Uneven step at ff_hot
+   The step from code 7 to 8 was 13 nA instead of 34 nA, because trim switches of L = 0.5 um leaked. Switches of
+   L = 1 um with one finger a unit made the steps even.
+
+Power-down current at ff_hot
+   203 nA, from the 72 fingers of the core's wide NMOS leaking through the pull-up that held vgp at vdd. Switches
+   now cut the PMOS sources instead, for 20 nA.
+
+Trim steps smaller than a 35th of the code-8 current
+   At tt the trim program chose code 9 (1.030 uA) where code 8 gives 1.001 uA. The program assumes that the
+   current follows (27 + code)/35 of the code-8 value, but the measured steps are about 3 % smaller, so its
+   target supply current comes out high. An always-on switch in series with the 27 base units, so that they see
+   the drop of the switched ones, did not remove the difference; it comes from the drain voltage of the shared
+   cascode source moving with the code. This is still open and costs about 3 % of the 5 % allowed.
+
+Clock generator
+---------------
+
+Non-overlap at ff_hot
+   91.8 ns with 200 fF on the delay node, because the next stage switches well below half supply and the fast
+   corner's capacitors are 10 % low. 300 fF still left the fast process at 1.32 V and -20 C at 99.7 ns, so the
+   delay node has 400 fF (126 ns there, 158 ns at ff_hot).
+
+Early lead at ff_hot
+   25 ns with 100 fF on the lead stage. 200 fF gives 43 ns.
+
+Whole filter
+------------
+
+Operating point of the filter
+   With clk low at the start, the C7 top plate floats and ngspice's operating point fell back to a transient
+   one. In phase 1 no plate floats, so every filter bench starts with clk high and both integrators at agnd by
+   .ic.
+
+Run time of the long benches
+   The first filter_1k run took 11 minutes of CPU. The 50 ns print step capped the time step and the trim
+   mirror's 84 unit devices were separate instances. The time step is now capped at 1 us, the run is 1.76 ms
+   (0.75 ms of settling and one period of 1 kHz), and each trim group is one instance with one finger a unit,
+   because the kit scales mismatch with an instance's whole gate area. A run now takes about 2.2 minutes and the
+   1 kHz gain moved by 0.001 dB.
+
+Converter reset race
+   A converter reset by the complement of p2 is cleared at the instant it stops sampling, so a read at the clk
+   edge caught half a reset. The bench converter now holds its sample and is reset by its own timing 3 us into
+   phase 1, and the output is read 1 us after the rising clk edge.
