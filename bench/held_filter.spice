@@ -35,6 +35,3 @@ xnsample vout p2 conv vss sg13_lv_nmos w=1u l=0.13u
 xpsample vout p2b conv vdd sg13_lv_pmos w=2u l=0.13u
 xcsample conv vss cap_cmim w=36.46u l=36.46u
 rreset conv agnd 1g
-
-* C7's top plate floats in phase 2, so every node gets a 1 TOhm shunt to give it a dc level
-.options rshunt=1e12

@@ -72,6 +72,14 @@ Run time of the long benches
    because the kit scales mismatch with an instance's whole gate area. A run now takes about 2.2 minutes and the
    1 kHz gain moved by 0.001 dB.
 
+Time step too small at agnd
+   Runs at ss_cold and some at tt stopped with "timestep too small, trouble with node agnd" about 0.3 us after
+   a rising clk edge, where phase 1 closes its gates. Through the non-overlap gap the capacitor plates between
+   two open gates have no conductance to anything but junction leakage, which is femtoamperes at -20 C, so the
+   matrix is nearly singular when the gates close. Every simulation now has a 1 TOhm shunt on each node
+   (rshunt), 0.45 pA at agnd, far below the 10 pA allowed for the floating C7 plate. A 2 pF decoupling capacitor
+   on agnd alone had not cured it.
+
 Converter reset race
    A converter reset by the complement of p2 is cleared at the instant it stops sampling, so a read at the clk
    edge caught half a reset. The bench converter now holds its sample and is reset by its own timing 3 us into

@@ -1,0 +1,75 @@
+"""Plots for the datasheet from a finished signoff run: the frequency response and the 1 kHz samples at tt."""
+
+import argparse
+import csv
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from . import capacitors, post
+
+RUN = Path("build/signoff/sc_lowpass/spec")
+
+
+def stop_points(values):
+    """Attenuation at each corner and stopband frequency from the run's values.csv."""
+    points = {}
+    with open(values, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("figure") != "filter_stop.atten_db":
+                continue
+            corner = row["corner"]
+            frequency = float(row["fin"])
+            points.setdefault(corner, []).append((frequency, float(row["value"])))
+    return points
+
+
+def response_plot(out, values):
+    frequency = np.linspace(100, 19e3, 800)
+    gain = capacitors.gain_db(frequency)
+    reference = float(capacitors.gain_db(1e3))
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.plot(frequency / 1e3, gain, label="ideal sampled response of the counts")
+    for corner, points in sorted(stop_points(values).items()):
+        points.sort()
+        axis.plot([f / 1e3 for f, _ in points], [reference - a for _, a in points], "o",
+                  label=f"transistors, {corner} (schematic)")
+    axis.axhline(reference - 28, color="grey", linestyle=":", label="28 dB below the 1 kHz gain")
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_ylim(-70, 5)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def samples_plot(out, data):
+    falling, vin, rising, output = post.converter_samples(data)
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(falling * 1e3, vin, ".", label="vin at the falling clk edges")
+    axis.plot(rising * 1e3, output, ".", label="converter samples of vout")
+    axis.set_xlabel("time (ms)")
+    axis.set_ylabel("voltage (V)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=str(RUN))
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args()
+    run = Path(args.run)
+    response_plot(Path(args.out) / "response.png", run / "values.csv")
+    samples_plot(Path(args.out) / "samples_1k.png", run / "filter_1k/tt/filter_1k.dat")
+
+
+if __name__ == "__main__":
+    main()
