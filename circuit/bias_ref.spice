@@ -26,6 +26,16 @@ xmp4 ps4 enb vdd vdd sg13_lv_pmos w=2u l=1u ; matches xmp1, few mv drop
 xmp2 vgn enb vss vss sg13_lv_nmos w=1u l=1u ; holds vgn and every mirror unit off
 xmp3 ns enb vss vss sg13_lv_nmos w=1u l=1u ; keeps xms1 off
 
+* trim bit complements
+xmi30 trim3b trim3 vdd vdd sg13_lv_pmos w=0.5u l=1u
+xmi31 trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=1u
+xmi20 trim2b trim2 vdd vdd sg13_lv_pmos w=0.5u l=1u
+xmi21 trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=1u
+xmi10 trim1b trim1 vdd vdd sg13_lv_pmos w=0.5u l=1u
+xmi11 trim1b trim1 vss vss sg13_lv_nmos w=0.5u l=1u
+xmi00 trim0b trim0 vdd vdd sg13_lv_pmos w=0.5u l=1u
+xmi01 trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=1u
+
 * cascode bias, holds the unit drains at the vds of xm1
 xm5 vcas vgp ps5 vdd sg13_lv_pmos w=0.3u l=16u ; about 40 na, a small share of the supply
 xmp5 ps5 enb vdd vdd sg13_lv_pmos w=0.5u l=1u ; power-down
@@ -38,38 +48,48 @@ xmp6 vcas enb vss vss sg13_lv_nmos w=0.5u l=1u ; turns the output cascodes off i
 * Each trim group is one instance of 1.5u x 12u fingers (18 um2 a unit). The kit scales mismatch
 * with the whole gate area of an instance, so groups draw apart as separate instances should.
 xmc1 ib1 vcas s1 vss sg13_lv_nmos w=5u l=2u ; cascode, also the enable switch
+xmk1 vdd vcas sd1 vss sg13_lv_nmos w=5u l=2u ; dump cascode, holds steered units at the drain voltage of the used ones
 * 27 units, always on
 xmt1b s1 en d1b vss sg13_lv_nmos w=27u l=1u ng=27 ; always on, so the base units see the drop of the switched ones
 xmu1b d1b vgn vss vss sg13_lv_nmos w=40.5u l=12u ng=27
-* 1 unit, switched by trim0
+* 1 unit, steered by trim0
 xmt1t0 s1 trim0 d1t0 vss sg13_lv_nmos w=1u l=1u ng=1 ; one 1u x 1u finger a unit keeps drop and off leakage in proportion
+xmd1t0 sd1 trim0b d1t0 vss sg13_lv_nmos w=1u l=1u ng=1 ; steers an unused group to the dump cascode, so the off output switch sees a negative vgs and no vds
 xmu1t0 d1t0 vgn vss vss sg13_lv_nmos w=1.5u l=12u ng=1
-* 2 units, switched by trim1
+* 2 units, steered by trim1
 xmt1t1 s1 trim1 d1t1 vss sg13_lv_nmos w=2u l=1u ng=2
+xmd1t1 sd1 trim1b d1t1 vss sg13_lv_nmos w=2u l=1u ng=2
 xmu1t1 d1t1 vgn vss vss sg13_lv_nmos w=3u l=12u ng=2
-* 4 units, switched by trim2
+* 4 units, steered by trim2
 xmt1t2 s1 trim2 d1t2 vss sg13_lv_nmos w=4u l=1u ng=4
+xmd1t2 sd1 trim2b d1t2 vss sg13_lv_nmos w=4u l=1u ng=4
 xmu1t2 d1t2 vgn vss vss sg13_lv_nmos w=6u l=12u ng=4
-* 8 units, switched by trim3
+* 8 units, steered by trim3
 xmt1t3 s1 trim3 d1t3 vss sg13_lv_nmos w=8u l=1u ng=8
+xmd1t3 sd1 trim3b d1t3 vss sg13_lv_nmos w=8u l=1u ng=8
 xmu1t3 d1t3 vgn vss vss sg13_lv_nmos w=12u l=12u ng=8
 
 * trim mirror of ib2
 xmc2 ib2 vcas s2 vss sg13_lv_nmos w=5u l=2u ; cascode, also the enable switch
+xmk2 vdd vcas sd2 vss sg13_lv_nmos w=5u l=2u
 * 27 units, always on
 xmt2b s2 en d2b vss sg13_lv_nmos w=27u l=1u ng=27
 xmu2b d2b vgn vss vss sg13_lv_nmos w=40.5u l=12u ng=27
-* 1 unit, switched by trim0
+* 1 unit, steered by trim0
 xmt2t0 s2 trim0 d2t0 vss sg13_lv_nmos w=1u l=1u ng=1
+xmd2t0 sd2 trim0b d2t0 vss sg13_lv_nmos w=1u l=1u ng=1
 xmu2t0 d2t0 vgn vss vss sg13_lv_nmos w=1.5u l=12u ng=1
-* 2 units, switched by trim1
+* 2 units, steered by trim1
 xmt2t1 s2 trim1 d2t1 vss sg13_lv_nmos w=2u l=1u ng=2
+xmd2t1 sd2 trim1b d2t1 vss sg13_lv_nmos w=2u l=1u ng=2
 xmu2t1 d2t1 vgn vss vss sg13_lv_nmos w=3u l=12u ng=2
-* 4 units, switched by trim2
+* 4 units, steered by trim2
 xmt2t2 s2 trim2 d2t2 vss sg13_lv_nmos w=4u l=1u ng=4
+xmd2t2 sd2 trim2b d2t2 vss sg13_lv_nmos w=4u l=1u ng=4
 xmu2t2 d2t2 vgn vss vss sg13_lv_nmos w=6u l=12u ng=4
-* 8 units, switched by trim3
+* 8 units, steered by trim3
 xmt2t3 s2 trim3 d2t3 vss sg13_lv_nmos w=8u l=1u ng=8
+xmd2t3 sd2 trim3b d2t3 vss sg13_lv_nmos w=8u l=1u ng=8
 xmu2t3 d2t3 vgn vss vss sg13_lv_nmos w=12u l=12u ng=8
 
 * estimated wire loads
@@ -84,9 +104,15 @@ cwnr nr vss 3f
 cwns ns vss 2f
 cwenb enb vss 5f
 cws1 s1 vss 5f
+cwsd1 sd1 vss 5f
+cwsd2 sd2 vss 5f
 cws2 s2 vss 5f
 cwib1 ib1 vss 10f ; to the ota
 cwib2 ib2 vss 10f ; to the ota
+cwtrim0b trim0b vss 2f
+cwtrim1b trim1b vss 2f
+cwtrim2b trim2b vss 2f
+cwtrim3b trim3b vss 2f
 cwd1b d1b vss 5f
 cwd1t0 d1t0 vss 2f
 cwd1t1 d1t1 vss 2f

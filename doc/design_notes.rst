@@ -40,11 +40,12 @@ Power-down current at ff_hot
    now cut the PMOS sources instead, for 20 nA.
 
 Trim steps smaller than a 35th of the code-8 current
-   At tt the trim program chose code 9 (1.030 uA) where code 8 gives 1.001 uA. The program assumes that the
-   current follows (27 + code)/35 of the code-8 value, but the measured steps are about 3 % smaller, so its
-   target supply current comes out high. An always-on switch in series with the 27 base units, so that they see
-   the drop of the switched ones, did not remove the difference; it comes from the drain voltage of the shared
-   cascode source moving with the code. This is still open and costs about 3 % of the 5 % allowed.
+   The trim program picked code 6 at ff (1.058 uA, against 5 % allowed) where code 4 gives 1.002 uA. Two causes
+   made the steps small against the base. Trim switches that were off still leaked into their units, most at
+   the fast corner, so code 0 carried part of a group. The groups are now steered to vdd when unused, which gives
+   the off output switch a negative gate-source voltage. The remaining 2 to 3 % comes from the shared cascode,
+   whose source falls by 17 mV from code 0 to code 15 and takes 0.9 % from the base units. The program now counts
+   the base as 27.8 steps, the figure that bias_trim gives at tt, ss and ff within 0.2 steps.
 
 Clock generator
 ---------------
@@ -67,18 +68,20 @@ Operating point of the filter
 
 Run time of the long benches
    The first filter_1k run took 11 minutes of CPU. The 50 ns print step capped the time step and the trim
-   mirror's 84 unit devices were separate instances. The time step is now capped at 1 us, the run is 1.76 ms
-   (0.75 ms of settling and one period of 1 kHz), and each trim group is one instance with one finger a unit,
-   because the kit scales mismatch with an instance's whole gate area. A run now takes about 2.2 minutes and the
-   1 kHz gain moved by 0.001 dB.
+   mirror's 84 unit devices were separate instances. The run is now 1.76 ms (0.75 ms of settling and one period
+   of 1 kHz), and each trim group is one instance with one finger a unit, because the kit scales mismatch with an
+   instance's whole gate area. With the time step capped at 1 us a run took 2.2 minutes and the 1 kHz gain moved
+   by 0.001 dB against the 50 ns run. The cap is 0.5 us since the time-step failures below.
 
 Time step too small at agnd
-   Runs at ss_cold and some at tt stopped with "timestep too small, trouble with node agnd" about 0.3 us after
-   a rising clk edge, where phase 1 closes its gates. Through the non-overlap gap the capacitor plates between
-   two open gates have no conductance to anything but junction leakage, which is femtoamperes at -20 C, so the
-   matrix is nearly singular when the gates close. Every simulation now has a 1 TOhm shunt on each node
-   (rshunt), 0.45 pA at agnd, far below the 10 pA allowed for the floating C7 plate. A 2 pF decoupling capacitor
-   on agnd alone had not cured it.
+   Runs at ss_cold and some mismatch samples at tt stopped with "timestep too small, trouble with node agnd"
+   about 0.3 us after a clk edge, where a phase closes its gates after a quiet non-overlap gap. Neither a 2 pF
+   decoupling capacitor on agnd, a 1 TOhm shunt on every node (rshunt), more iterations per point nor a time
+   step capped at 0.2 us cured all four failing runs; reltol = 1e-4 did, at 2.5 times the CPU time. An abstol
+   of 10 pA in place of 1 pA cleared all four at the 0.5 us cap, which points at the current test of the
+   Newton iteration failing on round-off once the step is tiny. 10 pA is 0.04 % of a trim step. The shunt stays,
+   because it gives the plates between two open gates a dc level (0.45 pA at agnd, far below the 10 pA allowed
+   for the floating C7 plate).
 
 Converter reset race
    A converter reset by the complement of p2 is cleared at the instant it stops sampling, so a read at the clk

@@ -1,8 +1,8 @@
 """Production trim of the bias reference from the macro's supply current alone.
 
-I_REF follows (27 + code)/35 of its code-8 value, and the supply current rises by RATIO times I_REF. The program
-reads supply current at codes 0 and 15, solves for the code-8 current, predicts the code that gives 1 uA, then reads
-the prediction and its neighbours and keeps the one whose supply current lies nearest the target.
+I_REF is BASE_STEPS + code trim steps, and the supply current rises by RATIO times I_REF. The program reads supply
+current at codes 0 and 15, solves for the step, predicts the code that gives 1 uA, then reads the prediction and
+its neighbours and keeps the one whose supply current lies nearest the target.
 """
 
 import argparse
@@ -12,29 +12,32 @@ from pathlib import Path
 
 CODES = range(16)
 TARGET_UA = 1.0
-# supply current per unit of I_REF: each ota draws its 1 uA bias diode, 0.5 uA tail,
-# 2.5 uA second stage and 0.25 uA cascode bias
-RATIO = 2 * (1.0 + 0.5 + 2.5 + 0.25)
+# supply current per unit of I_REF: each ota draws its 1 uA bias diode, 0.5 uA tail, 2.5 uA second stage and
+# 0.25 uA cascode bias, and each trim mirror steers its unused units to vdd, which takes one unit back per step
+RATIO = 2 * (1.0 + 0.5 + 2.5 + 0.25) - 2
+# The 27 base units are worth 27.8 steps, not 27: the cascode's source falls by 17 mV from code 0 to 15, and
+# the base units lose 0.9 % with it (bias_trim on the schematic, 27 C, at tt, ss and ff alike within 0.2).
+BASE_STEPS = 27.8
 
 
 class TrimError(Exception):
     pass
 
 
-def reference(code, code8_ua):
-    return code8_ua * (27 + code) / 35
+def reference(code, step_ua):
+    return step_ua * (BASE_STEPS + code)
 
 
 def predict(supply_code0, supply_code15, ratio=RATIO, target_ua=TARGET_UA):
-    """Code-8 reference, predicted code and supply target from the readings at codes 0 and 15."""
-    step = supply_code15 - supply_code0
-    if not step > 0:
+    """Trim step, predicted code and supply target from the readings at codes 0 and 15."""
+    rise = supply_code15 - supply_code0
+    if not rise > 0:
         raise TrimError(f"supply current does not rise from code 0 ({supply_code0:.4g} uA) "
                         f"to code 15 ({supply_code15:.4g} uA)")
-    code8 = step * 35 / (15 * ratio)
-    code = min(max(round(35 * target_ua / code8 - 27), 0), 15)
-    target = supply_code0 + ratio * (target_ua - reference(0, code8))
-    return code8, code, target
+    step = rise / (15 * ratio)
+    code = min(max(round(target_ua / step - BASE_STEPS), 0), 15)
+    target = supply_code0 + ratio * (target_ua - reference(0, step))
+    return step, code, target
 
 
 def choose(read, ratio=RATIO, target_ua=TARGET_UA):

@@ -3,16 +3,20 @@ import pytest
 from sclp import trim
 
 
+def step_of(code8_ua):
+    return code8_ua / (trim.BASE_STEPS + 8)
+
+
 def macro(code8_ua, base_ua=1.3, ratio=trim.RATIO):
-    return lambda code: base_ua + ratio * trim.reference(code, code8_ua)
+    return lambda code: base_ua + ratio * trim.reference(code, step_of(code8_ua))
 
 
 @pytest.mark.parametrize("code8_ua", [0.84, 0.93, 1.0, 1.11, 1.29])
 def test_chosen_code_is_nearest_to_one_microampere(code8_ua):
     code, readings, _ = trim.choose(macro(code8_ua))
-    best = min(range(16), key=lambda step: abs(trim.reference(step, code8_ua) - 1.0))
+    best = min(range(16), key=lambda step: abs(trim.reference(step, step_of(code8_ua)) - 1.0))
     assert code == best
-    assert abs(trim.reference(code, code8_ua) - 1.0) <= 0.018
+    assert abs(trim.reference(code, step_of(code8_ua)) - 1.0) <= 0.018
     assert {0, 15} <= set(readings)
 
 
@@ -50,7 +54,7 @@ def test_csv_readings(tmp_path):
     rows = ["code,idd_ua"] + [f"{code},{macro(1.1)(code):.5f}" for code in range(16)]
     good.write_text("\n".join(rows) + "\n")
     table = trim.read_table(good)
-    assert trim.choose(table.__getitem__)[0] == min(range(16), key=lambda step: abs(trim.reference(step, 1.1) - 1))
+    assert trim.choose(table.__getitem__)[0] == min(range(16), key=lambda step: abs(trim.reference(step, step_of(1.1)) - 1))
 
 
 @pytest.mark.parametrize("text, message", [
