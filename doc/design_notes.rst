@@ -74,14 +74,16 @@ Run time of the long benches
    by 0.001 dB against the 50 ns run. The cap is 0.5 us since the time-step failures below.
 
 Time step too small at agnd
-   Runs at ss_cold and some mismatch samples at tt stopped with "timestep too small, trouble with node agnd"
-   about 0.3 us after a clk edge, where a phase closes its gates after a quiet non-overlap gap. Neither a 2 pF
-   decoupling capacitor on agnd, a 1 TOhm shunt on every node (rshunt), more iterations per point nor a time
-   step capped at 0.2 us cured all four failing runs; reltol = 1e-4 did, at 2.5 times the CPU time. An abstol
-   of 10 pA in place of 1 pA cleared all four at the 0.5 us cap, which points at the current test of the
-   Newton iteration failing on round-off once the step is tiny. 10 pA is 0.04 % of a trim step. The shunt stays,
-   because it gives the plates between two open gates a dc level (0.45 pA at agnd, far below the 10 pA allowed
-   for the floating C7 plate).
+   Runs at every corner stopped now and then with "timestep too small, trouble with node agnd", about 0.2 to
+   0.3 us after a clk edge, where a phase closes its gates after the quiet non-overlap gap, and once in a
+   clock-generator stack node. Which runs stop moves with any change of netlist or option, so a fix is only
+   trusted over many runs. None of these cured it: a 2 pF decoupling capacitor on agnd, a 1 TOhm shunt on every
+   node, more iterations per point, a time step capped at 0.2 us, maxord = 1, reltol = 3e-4 or 1e-4 (the last at
+   2.5 times the CPU time), gmin = 1e-11, slower phase edges, or KLU. With OTA inputs on an ideal source instead
+   of agnd it did not stop, which points at the input pairs' gate charge on agnd. A charge tolerance of 1 fC
+   (chgtol = 1e-12) with abstol = 10 pA let every hard case but one finish, and is what the configuration uses.
+   Runs that still stop are listed in signoff/pending. The shunt stays, because it gives the plates between two
+   open gates a dc level (0.45 pA at agnd, far below the 10 pA allowed for the floating C7 plate).
 
 Converter reset race
    A converter reset by the complement of p2 is cleared at the instant it stops sampling, so a read at the clk

@@ -1,7 +1,6 @@
 """Plots for the datasheet from a finished signoff run: the frequency response and the 1 kHz samples at tt."""
 
 import argparse
-import csv
 from pathlib import Path
 
 import matplotlib
@@ -15,26 +14,24 @@ from . import capacitors, post
 RUN = Path("build/signoff/sc_lowpass/spec")
 
 
-def stop_points(values):
-    """Attenuation at each corner and stopband frequency from the run's values.csv."""
+def stop_points(run):
+    """Attenuation at each corner and stopband frequency, from the post logs of the runs that finished."""
     points = {}
-    with open(values, newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row.get("figure") != "filter_stop.atten_db":
-                continue
-            corner = row["corner"]
-            frequency = float(row["fin"])
-            points.setdefault(corner, []).append((frequency, float(row["value"])))
+    for log in sorted(Path(run, "filter_stop").glob("*_fin_*/post.log")):
+        corner, frequency = log.parent.name.rsplit("_fin_", 1)
+        for line in log.read_text().splitlines():
+            if line.startswith("atten_db = "):
+                points.setdefault(corner, []).append((float(frequency), float(line.split("=")[1])))
     return points
 
 
-def response_plot(out, values):
+def response_plot(out, run):
     frequency = np.linspace(100, 19e3, 800)
     gain = capacitors.gain_db(frequency)
     reference = float(capacitors.gain_db(1e3))
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(frequency / 1e3, gain, label="ideal sampled response of the counts")
-    for corner, points in sorted(stop_points(values).items()):
+    for corner, points in sorted(stop_points(run).items()):
         points.sort()
         axis.plot([f / 1e3 for f, _ in points], [reference - a for _, a in points], "o",
                   label=f"transistors, {corner} (schematic)")
@@ -67,7 +64,7 @@ def main():
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     run = Path(args.run)
-    response_plot(Path(args.out) / "response.png", run / "values.csv")
+    response_plot(Path(args.out) / "response.png", run)
     samples_plot(Path(args.out) / "samples_1k.png", run / "filter_1k/tt/filter_1k.dat")
 
 

@@ -57,11 +57,36 @@ The table comes from `signoff run signoff/sc_lowpass.toml` on the schematic netl
 loads (no layout is extracted yet), run on this machine on 2026-12-24. The trim rows use the code that the trim
 program picked at each corner. The filter benches run at the reset code 1000.
 
-RESULTS_TABLE
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| function_tt: 1 kHz gain minus ideal, tt | within 0.3 dB | +0.005 dB | met |
+| gain_1k: the same, every corner | within 0.3 dB | +0.003 to +0.008 dB | met on the schematic; the extracted array is not drawn yet |
+| gain_1k_mismatch: 8 fixed-seed samples | within 0.3 dB | +0.004 to +0.009 dB in the 5 samples that finished | pending: ngspice stopped in samples 2, 3 and 7 |
+| atten: 12, 14, 16, 19 kHz, every corner | at least 28 dB | 30.36 dB least, in the 6 runs that finished | pending: ngspice stopped in 6 of 12 runs |
+| atten_stretch | at least 30 dB | 30.36 dB least, same runs | stretch |
+| supply: tt, 1.2 V, 27 C, after trim | 1 to 20 uA | 10.17 uA (code 8) | met |
+| supply_stretch | at most 10 uA | 10.17 uA | stretch, missed |
+| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 1.011 (ss, code 13), 1.021 uA (ff, code 5) | met |
+| thd: 1 kHz, 250 mV peak, tt | at most -55 dBc | -93.7 dBc | met |
+| noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 113.9 uV (OTA1 74, OTA2 76, kT/C 41) | met |
+| pm_int1: both phases, every corner | at least 55 deg | 82.7 to 92.2 deg | met |
+| pm_int2: both phases, every corner | at least 55 deg | 76.4 to 94.1 deg | met |
+| startup: vdd or en ramp, 1 us and 1 ms | at least 0.5 uA | 0.72 to 1.32 uA | met |
+| model_gain, ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | | not built | pending |
+
+The planted fault (the Miller capacitor drawn at a tenth of its length) fails pm_int2, as it must. The verdict of
+the run was SIGNOFF OPEN once the rows above were listed in signoff/pending.
+
+The figures of the two plots come from the same run: `doc/response.png` (the ideal response of the counts with
+the stopband points of the runs that finished) and `doc/samples_1k.png` (vin and the converter's samples at tt),
+both made by `python3 -m sclp.plots` from the run's folder.
 
 Figures that no row judges yet are listed in `signoff/pending`, which CI prints.
 
-CPU time of one bench run at tt on this machine: BENCH_TIMES
+Bench run times: each run is single-threaded, and these are the wall times of the runs in the
+same whole signoff run on 8 cores, which are close to their CPU times: filter_1k 100 to 156 s, filter_stop 75 to
+123 s (runs that stopped early are shorter), trim 49 to 75 s (five macro transients), ota_loop 4 to 20 s,
+noise 9 s, bias_startup 4 to 5 s. The whole signoff run took about 6 minutes on 8 cores.
 
 Tools
 -----
