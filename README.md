@@ -86,7 +86,8 @@ Figures that no row judges yet are listed in `signoff/pending`, which CI prints.
 Bench run times: each run is single-threaded, and these are the wall times of the runs in the
 same whole signoff run on 8 cores, which are close to their CPU times: filter_1k 100 to 156 s, filter_stop 75 to
 123 s (runs that stopped early are shorter), trim 49 to 75 s (five macro transients), ota_loop 4 to 20 s,
-noise 9 s, bias_startup 4 to 5 s. The whole signoff run took about 6 minutes on 8 cores.
+noise 9 s, bias_startup 4 to 5 s. The whole signoff run took about 6 minutes on 8 cores, and `.ci/run` on a
+fresh clone with an empty HOME about 10 minutes in all.
 
 Tools
 -----
