@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Delay tables of the clock generator's gates from ngspice sweeps.
 
 Writes build/tables/delay_<corner>.csv: propagation delay and output slew
@@ -6,17 +5,11 @@ of an sg13_lv inverter and two-input NOR against channel length and load.
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-CORNERS = {
-    "tt": {"lib": "mos_tt", "temp": 27, "vdd": 1.2},
-    "ss": {"lib": "mos_ss", "temp": -20, "vdd": 1.08},
-    "ff": {"lib": "mos_ff", "temp": 85, "vdd": 1.32},
-}
+from . import spice
 
 # widths in um, with the nor2 series pull-up at twice the inverter's pmos width
 CELLS = {
@@ -33,13 +26,6 @@ COLUMNS = ["cell", "wn_um", "wp_um", "l_um", "cload_ff", "tin_ns",
            "tphl_ns", "tplh_ns", "tfall_ns", "trise_ns"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        sys.exit("PDK_ROOT is not set")
-    return Path(root)
 
 
 def groups():
@@ -67,15 +53,13 @@ def gate_lines(index, cell, size, length):
     ]
 
 
-def write_deck(folder, corner, cell, size, length):
-    setting = CORNERS[corner]
-    vdd = setting["vdd"]
+def deck_text(corner, cell, size, length):
+    vdd = spice.CORNERS[corner]["vdd"]
     half = HALF_PERIOD_US * 1e-6
     edge = INPUT_EDGE_NS * 1e-9
     lines = [
         f"delay table {corner} {cell} l={length}u",
-        f".lib {pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib {setting['lib']}",
-        f".temp {setting['temp']}",
+        spice.header(corner),
         ".options method=gear reltol=1e-4",
         f"vdd vdd 0 {vdd}",
         f"vin in 0 pulse(0 {vdd} 100n {edge} {edge} {half} {2 * half})",
@@ -97,33 +81,21 @@ def write_deck(folder, corner, cell, size, length):
             f".meas tran tr{index} trig {out} val={low} rise=1 targ {out} val={high} rise=1",
         ]
     lines.append(".end")
-
-    deck = folder / f"delay_{corner}_{cell}_{length:g}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    osdi = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ngbehavior=hsa\nosdi '{osdi}'\n")
-    return deck
+    return "\n".join(lines) + "\n"
 
 
-def run_deck(deck):
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                            capture_output=True, text=True, timeout=600)
-    log = deck.with_suffix(".log")
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-
-    # batch ngspice can report an error and still exit with 0
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.match(r"^\s*error", line, re.IGNORECASE):
-            sys.exit(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
+def run_deck(folder, corner, cell, size, length):
+    name = f"delay_{corner}_{cell}_{length:g}"
+    try:
+        log = spice.simulate(deck_text(corner, cell, size, length), folder, name)
+    except spice.SimulationError as error:
+        sys.exit(f"delay_tables: {error}")
     values = {}
-    for line in result.stdout.splitlines():
+    for line in log.splitlines():
         match = re.match(rf"^\s*(\w+)\s*=\s*({NUMBER})", line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
-    return values
+    return values, Path(folder) / f"{name}.sp"
 
 
 def read(values, name, deck):
@@ -138,8 +110,7 @@ def read(values, name, deck):
 def build(corner, folder, tables):
     rows = []
     for cell, size, length in groups():
-        deck = write_deck(folder, corner, cell, size, length)
-        values = run_deck(deck)
+        values, deck = run_deck(folder, corner, cell, size, length)
         for index, load in enumerate(LOADS_FF):
             measured = [read(values, f"{kind}{index}", deck)
                         for kind in ("tphl", "tplh", "tf", "tr")]
@@ -157,14 +128,14 @@ def build(corner, folder, tables):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/tables", help="table folder")
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
+    parser.add_argument("--corner", action="append", choices=sorted(spice.CORNERS),
                         help="corner to build (default: all)")
     arguments = parser.parse_args()
 
     tables = Path(arguments.out)
     folder = tables / "delay_decks"
     folder.mkdir(parents=True, exist_ok=True)
-    for corner in arguments.corner or list(CORNERS):
+    for corner in arguments.corner or list(spice.CORNERS):
         print(build(corner, folder, tables))
 
 

@@ -49,7 +49,10 @@ def main():
     out = Path(args.out)
     for device in ("nmos", "pmos"):
         for corner in spice.CORNERS:
-            table = sweep(device, corner, out / "runs" / f"gmid_{device}_{corner}")
+            try:
+                table = sweep(device, corner, out / "runs" / f"gmid_{device}_{corner}")
+            except spice.SimulationError as error:
+                raise SystemExit(f"gmid: {error}") from None
             path = out / f"gmid_{device}_{corner}.csv"
             np.savetxt(path, table, fmt="%.6g", delimiter=",", header=COLUMNS.replace(" ", ","), comments="")
             print(f"wrote {path} ({len(table)} rows)")

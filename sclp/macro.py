@@ -1,19 +1,17 @@
 """Runs of the whole macro for command benches, on the netlist and models that signoff hands over."""
 
 import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BIAS_DIODE = "@n.xdut.xota1.xmb.nsg13_lv_pmos[ids]"
 
 
-class SimulationError(Exception):
-    pass
+SimulationError = spice.SimulationError
 
 
 def signoff_files():
@@ -49,17 +47,10 @@ def idle_deck(header, netlist, code, duration):
 
 
 def run(deck, folder, name):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    for old in folder.glob("*.dat"):
+    """Runs a deck that includes signoff's header, whose start-up file signoff's environment supplies."""
+    for old in Path(folder).glob("*.dat"):
         old.unlink()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log or "source stepping failed" in log:
-        raise SimulationError(f"ngspice failed on {folder / name}.sp, see {name}.log")
-    return log
+    return spice.simulate(deck, folder, name, kit_init=False)
 
 
 def idle_currents(header, netlist, folder, code, duration=150e-6, settle=50e-6):

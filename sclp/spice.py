@@ -1,6 +1,7 @@
 """Standalone ngspice runs on the kit's models, for the sizing tables."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -30,20 +31,42 @@ def header(corner):
     ])
 
 
-def run(deck, folder, name):
-    """Runs one deck in its own folder and returns the columns that its wrdata line wrote."""
+# ngspice says these and goes on, or exits with 0
+FAILURES = ("source stepping failed", "Timestep too small", "simulation(s) aborted")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def simulate(deck, folder, name, kit_init=True):
+    """Runs one deck in its own folder on one thread and returns its log. Any ngspice error, or an operating
+    point that fell back on a transient one, fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = kit_root() / "libs.tech/ngspice/osdi/psp103.osdi"
-    (folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nset num_threads=1\nosdi '{osdi}'\n")
+    if kit_init:
+        osdi = kit_root() / "libs.tech/ngspice/osdi/psp103.osdi"
+        (folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nset num_threads=1\nosdi '{osdi}'\n")
     (folder / f"{name}.sp").write_text(deck)
-    data = folder / f"{name}.dat"
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines()
+              if re.match(r"^\s*error", line, re.IGNORECASE) or any(mark in line for mark in FAILURES)]
+    if result.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit {result.returncode}"
+        raise SimulationError(f"ngspice failed on {folder / name}.sp ({reason}), see {name}.log")
+    return log
+
+
+def run(deck, folder, name):
+    """Runs one deck and returns the columns that its wrdata line wrote to NAME.dat."""
+    data = Path(folder) / f"{name}.dat"
     data.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not data.exists():
-        raise SystemExit(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    simulate(deck, folder, name)
+    if not data.exists():
+        raise SimulationError(f"{data} was not written")
     values = np.loadtxt(data, ndmin=2)
     if values.size == 0 or not np.all(np.isfinite(values)):
-        raise SystemExit(f"{data} holds no finite values")
+        raise SimulationError(f"{data} holds no finite values")
     return values
