@@ -9,8 +9,6 @@ from . import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BIAS_DIODE = "@n.xdut.xota1.xmb.nsg13_lv_pmos[ids]"
-
-
 SimulationError = spice.SimulationError
 
 

@@ -1,4 +1,4 @@
-"""Standalone ngspice runs on the kit's models, for the sizing tables."""
+"""ngspice runs outside signoff's own decks: the sizing tables on the kit's models, and the command benches."""
 
 import os
 import re

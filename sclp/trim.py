@@ -13,7 +13,8 @@ from pathlib import Path
 CODES = range(16)
 TARGET_UA = 1.0
 # supply current per unit of I_REF: each ota draws its 1 uA bias diode, 0.5 uA tail, 2.5 uA second stage and
-# 0.25 uA cascode bias, and each trim mirror steers its unused units to vdd, which takes one unit back per step
+# 0.25 uA cascode bias, and each trim mirror steers its unused units through a dump cascode from vdd, which
+# takes one unit back per step
 RATIO = 2 * (1.0 + 0.5 + 2.5 + 0.25) - 2
 # The 27 base units are worth 27.8 steps, not 27: the cascode's source falls by 17 mV from code 0 to 15, and
 # the base units lose 0.9 % with it (bias_trim on the schematic, 27 C, at tt, ss and ff alike within 0.2).

@@ -112,7 +112,7 @@ Trim procedure
 --------------
 
 The reference is trimmed once at 27 C and 1.2 V with the filter enabled and clocked and vin at agnd. Each trim
-mirror has 27 base units and groups of 1, 2, 4 and 8 units that the code steers either to the output or to vdd,
+mirror has 27 base units and groups of 1, 2, 4 and 8 units that the code steers either to the output or to a dump cascode on vdd,
 so every unit always conducts. The tester reads the macro's supply current averaged over whole clock periods
 at codes 0 and 15. The program solves for the trim step from the difference, with the design's ratio of 6.5 uA
 of supply current per uA of I_REF (8.5 in the two OTAs, less the steered units), predicts the code that gives
