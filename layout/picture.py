@@ -1,0 +1,38 @@
+"""Writes a PNG of the drawn sc_core for the documentation."""
+
+import argparse
+
+import klayout.db as db
+import klayout.lay as lay
+
+SHOWN = {
+    (1, 0): "#40a040", (5, 0): "#d03030", (31, 0): "#c0c0a0", (8, 0): "#3050d0", (10, 0): "#a0a0ff",
+    (30, 0): "#30a0a0", (50, 0): "#a040a0", (67, 0): "#e08020", (36, 0): "#802020", (126, 0): "#d0b000",
+    (134, 0): "#909090",
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", nargs="?", default="build/layout/sc_core.gds")
+    parser.add_argument("--out", default="doc/sc_core_layout.png")
+    parser.add_argument("--size", type=int, default=900)
+    args = parser.parse_args()
+
+    view = lay.LayoutView()
+    index = view.load_layout(args.gds, True)
+    view.max_hier()
+    for (layer, datatype), color in SHOWN.items():
+        properties = lay.LayerPropertiesNode()
+        properties.source = f"{layer}/{datatype}@{index + 1}"
+        properties.fill_color = properties.frame_color = int(color[1:], 16)
+        properties.dither_pattern = 5 if layer != 134 else 1
+        view.insert_layer(view.end_layers(), properties)
+    view.set_config("background-color", "#ffffff")
+    view.zoom_fit()
+    view.save_image(args.out, args.size, args.size)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
