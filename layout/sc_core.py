@@ -17,18 +17,24 @@ MIDDLE_ROW, MIDDLE_COLUMN = ROWS // 2, COLUMNS // 2
 # odd units on the centre and on two mirrored pairs across it
 ODD_PLACES = {"C4": (9, 8), "C2": (9, 7), "C5": (9, 9), "C3": (9, 6), "C6": (9, 10)}
 
-# column pairs in the order they are filled; the first capacitor of a pair takes the middle or the bottom rows
+# column pairs in the order they are filled: capacitors in filling order, which of them takes the middle (first),
+# the bottom (first) or the middle (last) rows, and the trunks from left to right in the left-hand column
 PAIRS = [
-    (8, ("C4",), "middle"),
-    (0, ("C1",), "middle"),
-    (2, ("C4",), "middle"),
-    (4, ("C7", "C3"), "middle"),
-    (6, ("C6", "C3"), "middle"),
-    (1, ("C1", "C2"), "middle"),
-    (3, ("C4", "C5"), "bottom"),
-    (5, ("C2",), "middle"),
-    (7, ("C2", "C5"), "middle"),
+    (8, ("C4",), "middle", ("C4",)),
+    (0, ("C1",), "middle", ("C1",)),
+    (2, ("C4",), "middle", ("C4",)),
+    (4, ("C7", "C2"), "middle", ("C2", "C7")),
+    (6, ("C6", "C3"), "middle", ("C6", "C3")),
+    (1, ("C1", "C2"), "middle", ("C1", "C2")),
+    (3, ("C4", "C5"), "bottom", ("C4", "C5")),
+    (5, ("C3", "C2"), "ends", ("C2", "C3")),
+    (7, ("C2", "C5"), "middle", ("C2", "C5")),
 ]
+ROW_ORDER = {
+    "middle": lambda row: abs(row - MIDDLE_ROW),
+    "bottom": lambda row: row,
+    "ends": lambda row: -abs(row - MIDDLE_ROW),
+}
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal2": (10, 0), "psd": (14, 0),
@@ -73,11 +79,11 @@ def placement(counts=COUNTS):
         grid[place] = name
         left[name] -= 1
 
-    for column, names, order in PAIRS:
+    for column, names, order, _ in PAIRS:
         rows = [row for row in range(ROWS) if (row, column) not in grid]
         if column == MIDDLE_COLUMN:
             rows = [row for row in rows if row < MIDDLE_ROW]
-        rows.sort(key=(lambda row: abs(row - MIDDLE_ROW)) if order == "middle" else None)
+        rows.sort(key=ROW_ORDER[order])
         for row in rows:
             name = next((name for name in names if left[name] >= 2), None)
             if name is None:
@@ -92,7 +98,7 @@ def placement(counts=COUNTS):
 
 def column_nets(grid, column):
     """Top-plate nets of one column in trunk order, and its bottom-plate nets in track order."""
-    names = next(names for pair, names, _ in PAIRS if column in (pair, COLUMNS - 1 - pair))
+    names = next(tracks for pair, _, _, tracks in PAIRS if column in (pair, COLUMNS - 1 - pair))
     present = [name for name in names if any(grid[(row, column)] == name for row in range(ROWS))]
     if column > MIDDLE_COLUMN:
         present.reverse()
