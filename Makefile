@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sc_lowpass.toml
 
-.PHONY: deps tables core check-core unit signoff test filter clean
+.PHONY: deps tables core check-core unit layout rules signoff test filter clean
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -21,11 +21,18 @@ check-core:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# sc_core drawn from the counts table, and the rules that the kit's deck leaves out
+layout:
+	$(PYTHON) -m layout.sc_core --out build/layout/sc_core.gds
+
+rules: layout
+	$(PYTHON) -m layout.rules build/layout/sc_core.gds
+
 signoff:
 	signoff run $(CONFIG)
 
 # the project's test command, as run by CI
-test: tables check-core unit
+test: tables check-core unit layout rules
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
 
