@@ -238,6 +238,13 @@ def draw(out):
     stack(corner_x, corner_y)
     drops.append(("vss", corner_x, corner_y))
 
+    # agnd strip in Metal5 between the bottom row's plates and the top-plate drops below it
+    shield_y = -(RIM + 0.3 + 0.25)
+    shield_x = unit_x(COLUMNS - 1) + MIM + 1.2
+    box(top, "metal5", unit_x(0) - 1.6, shield_y - 0.25, shield_x + 0.25, shield_y + 0.25)
+    square(top, "via4", shield_x, shield_y, 0.19)
+    drops.append(("agnd", shield_x, shield_y))
+
     # channel buses, pmos clocks, gate row and nmos clocks, from the array downwards
     bus_y = {}
     for index, net in enumerate(CHANNEL):
