@@ -89,3 +89,29 @@ Converter reset race
    A converter reset by the complement of p2 is cleared at the instant it stops sampling, so a read at the clk
    edge caught half a reset. The bench converter now holds its sample and is reset by its own timing 3 us into
    phase 1, and the output is read 1 us after the rising clk edge.
+
+Layout of sc_core
+-----------------
+
+Figures in this section are from the extracted layout (`signoff extract signoff/sc_core.toml sc_core`).
+
+TopMetal2 notch at the ring corners
+   The corner dummies of the bottom row were joined to the side strap of the TopMetal2 ring, 1.05 um from the
+   bottom strap, which broke TM2.b (2 um). The corner dummies of the bottom and top rows now join the bottom and
+   top straps.
+
+Switched plates beside the floating top7
+   The first placement gave C7 its columns with C3, so the top7 trunk ran over C3 plates and beside the top3
+   trunk. The extraction gave 23.7 fF from top3 and 14.2 fF from top5 to top7. Both plates move from u2 to agnd
+   while top7 floats, so that charge reaches vg2. C7 now shares its columns with C2, whose top plate u2 holds
+   through phase 2, and the figures are 0.12 fF from top3, 3.8 fF from top5 (the neighbouring C5 units) and
+   36.7 fF from u2.
+
+agnd shorted to vss
+   The agnd strip under the bottom row first reached the Metal5 of the dummy ring, which is on vss. It now
+   ends 0.29 um short of it.
+
+Wide-metal spacing found nothing
+   The first rule script measured no neighbour beside any wide line, because KLayout's two-layer separation
+   check is shielded by default and the wide part's own edges hid every neighbour. The check is unshielded
+   now, and tests/test_layout_rules.py keeps a case on each side of every bound.

@@ -91,3 +91,20 @@ later added the cases S1 to S3.
      - The control logic must synchronise trim_we and capture trim_d on its synchronised edge, with both held
        for three clk periods. The logic is not built yet.
      - listed in signoff/pending
+   * - L1
+     - Top plates joined in TopMetal1 need a 4.37 um gap for one wire between units, the seven top nets cannot
+       cross in one layer, and no shield can sit between TopMetal1 and a Metal5 plate.
+     - blocks the layout
+     - Two TopMetal2 trunks over each unit column, with a TopVia2 onto each unit's TopMetal1. The trunks drop
+       to Metal4 in a wider gap under the bottom row and reach the gates through Metal3 buses, where agnd runs
+       between the virtual grounds and the driven plates. A Metal5 strip on agnd lies between the bottom row and
+       the drops. C7 shares its columns with C2, so its trunk passes only u2 plates.
+     - DRC and LVS of signoff/sc_core.toml; tests/test_layout.py; couplings read from the extracted netlist.
+       The core's own row is not written yet.
+   * - L2
+     - Via4 on a unit's 0.6 um Metal5 rim breaks MIM.i (0.81 um from a MIM), and the KLayout deck that
+       signoff runs does not check it.
+     - fails the foundry's full check
+     - Via4 on a Metal5 tab that reaches 1.10 um past the MIM, so it keeps 0.86 um from every MIM.
+     - make rules (layout/rules.py, nearest Via4 0.860 um from a MIM on the drawn array);
+       tests/test_layout_rules.py with a Via4 at 0.81 and 0.805 um and one on a MIM

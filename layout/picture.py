@@ -8,7 +8,7 @@ import klayout.lay as lay
 SHOWN = {
     (1, 0): "#40a040", (5, 0): "#d03030", (31, 0): "#c0c0a0", (8, 0): "#3050d0", (10, 0): "#a0a0ff",
     (30, 0): "#30a0a0", (50, 0): "#a040a0", (67, 0): "#e08020", (36, 0): "#802020", (126, 0): "#d0b000",
-    (134, 0): "#909090",
+    (134, 0): "#2060ff",
 }
 
 
@@ -26,7 +26,7 @@ def main():
         properties = lay.LayerPropertiesNode()
         properties.source = f"{layer}/{datatype}@{index + 1}"
         properties.fill_color = properties.frame_color = int(color[1:], 16)
-        properties.dither_pattern = 5 if layer != 134 else 1
+        properties.dither_pattern = 5 if layer != 134 else 9
         view.insert_layer(view.end_layers(), properties)
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
