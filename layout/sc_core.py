@@ -17,8 +17,9 @@ MIDDLE_ROW, MIDDLE_COLUMN = ROWS // 2, COLUMNS // 2
 # odd units on the centre and on two mirrored pairs across it
 ODD_PLACES = {"C4": (9, 8), "C2": (9, 7), "C5": (9, 9), "C3": (9, 6), "C6": (9, 10)}
 
-# column pairs in the order they are filled: capacitors in filling order, which of them takes the middle (first),
-# the bottom (first) or the middle (last) rows, and the trunks from left to right in the left-hand column
+# column pairs in the order they are filled: the capacitors in filling order, the rows that the first of them
+# takes (the middle ones, the bottom ones, or the ends so that the last one gets the middle), and the trunks from
+# left to right in the left-hand column
 PAIRS = [
     (8, ("C4",), "middle", ("C4",)),
     (0, ("C1",), "middle", ("C1",)),
