@@ -84,6 +84,7 @@ def coupling_ff(matrix1, matrix2):
     unit = between(matrix1, "u1", "vg1") / capacitors.COUNTS["C4"]
     c7 = capacitors.COUNTS["C7"] * unit
 
+    # everything on a virtual-ground island that the OTA must drive besides C1 to C7
     def to_fixed(matrix, island):
         rows = [index(net) for net in island]
         return matrix[rows].sum() * 1e15
@@ -93,8 +94,8 @@ def coupling_ff(matrix1, matrix2):
         "top6_top7_ff": between(matrix2, "top6", "top7"),
         "u1_top7_ff": between(matrix2, "u1", "top7"),
         "u1_vg2_ff": max(between(matrix1, "u1", "vg2"), between(matrix2, "u1", "vg2")),
-        "vg1_fixed_ff": to_fixed(matrix2, ("vg1", "bot36")),
-        "vg2_fixed_ff": to_fixed(matrix1, ("vg2", "bot15")),
+        "vg1_island_ff": to_fixed(matrix2, ("vg1", "bot36")),
+        "vg2_island_ff": to_fixed(matrix1, ("vg2", "bot15")),
     }
 
 
