@@ -111,6 +111,13 @@ agnd shorted to vss
    The agnd strip under the bottom row first reached the Metal5 of the dummy ring, which is on vss. It now
    ends 0.29 um short of it.
 
+Virtual-ground islands above their load budget
+   The core's bench gives 343 to 349 fF from the vg2 island of phase 1 (vg2 with bot15) to the fixed nets, and
+   235 to 242 fF from the vg1 island of phase 2 (vg1 with bot36), against 0.3 pF each in the layout budget.
+   Most of it is the Metal5 bottom plates of 121 and 66 units and the Metal4 tracks that join them, with the
+   gates' own junctions. It lowers OTA2's feedback factor in phase 1 by about 1.8 % instead of 1.2 %. No change
+   was made, because pm_int2 and the gain and attenuation rows run on the extracted array and hold.
+
 Wide-metal spacing found nothing
    The first rule script measured no neighbour beside any wide line, because KLayout's two-layer separation
    check is shielded by default and the wide part's own edges hid every neighbour. The check is unshielded

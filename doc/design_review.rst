@@ -99,8 +99,8 @@ later added the cases S1 to S3.
        to Metal4 in a wider gap under the bottom row and reach the gates through Metal3 buses, where agnd runs
        between the virtual grounds and the driven plates. A Metal5 strip on agnd lies between the bottom row and
        the drops. C7 shares its columns with C2, so its trunk passes only u2 plates.
-     - DRC and LVS of signoff/sc_core.toml; tests/test_layout.py; couplings read from the extracted netlist.
-       The core's own row is not written yet.
+     - DRC and LVS of signoff/sc_core.toml; tests/test_layout.py; core_atten in signoff/sc_core.toml, whose
+       bench also prints the couplings of the layout budgets from the extracted matrix.
    * - L2
      - Via4 on a unit's 0.6 um Metal5 rim breaks MIM.i (0.81 um from a MIM), and the KLayout deck that
        signoff runs does not check it.
@@ -108,3 +108,15 @@ later added the cases S1 to S3.
      - Via4 on a Metal5 tab that reaches 1.10 um past the MIM, so it keeps 0.86 um from every MIM.
      - make rules (layout/rules.py, nearest Via4 0.860 um from a MIM on the drawn array);
        tests/test_layout_rules.py with a Via4 at 0.81 and 0.805 um and one on a MIM
+   * - L3
+     - Couplings that are never switched were lumped into C1 to C7. 10 fF from vin to vg2 lumped into C7
+       predicts -0.41 dB, while the two-phase answer is +0.05 dB, and gates held in one phase never see the
+       floating top7.
+     - misjudges the array
+     - The core's row (core_atten) measures the capacitance matrix of the twelve signal nets of the extracted
+       sc_core by AC with the gates held in each phase, and solves the two-phase charge equations over it with
+       ideal OTAs, output read at the end of phase 2. C7's units share their columns with C2 and never touch C6
+       or C1.
+     - core_atten at tt, ss_cold and ff_hot in signoff/sc_core.toml; tests/test_charge.py, which checks the
+       solver against the closed-form response of the counts, a coupling in parallel with each capacitor, and
+       the two-phase answers above
