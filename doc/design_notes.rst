@@ -116,7 +116,8 @@ Virtual-ground islands above their load budget
    235 to 242 fF from the vg1 island of phase 2 (vg1 with bot36), against 0.3 pF each in the layout budget.
    Most of it is the Metal5 bottom plates of 121 and 66 units and the Metal4 tracks that join them, with the
    gates' own junctions. It lowers OTA2's feedback factor in phase 1, (C2 + C5) over the island's whole
-   capacitance, by about 1.8 %. No change was made, because pm_int2 and the gain and attenuation rows run on the extracted array and hold.
+   capacitance, by about 1.8 %. No change was made, because pm_int2 and the gain and attenuation rows run on
+   the extracted array and hold.
 
 Wide-metal spacing found nothing
    The first rule script measured no neighbour beside any wide line, because KLayout's two-layer separation
