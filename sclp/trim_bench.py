@@ -15,10 +15,15 @@ def main():
             return currents[code][0]
 
         code, readings, target = trim.choose(read)
+        ratio = (currents[15][0] - currents[0][0]) / (currents[15][1] - currents[0][1])
+        print(f"ratio_idd_iref = {ratio:.4f}")
+        if abs(ratio / trim.RATIO - 1) > trim.RATIO_TOLERANCE:
+            raise trim.TrimError(f"the macro's supply rises by {ratio:.3f} uA per uA of I_REF, and the program "
+                                 f"assumes {trim.RATIO}: the ratio must follow the design")
     except (macro.SimulationError, measure.MeasurementError, trim.TrimError) as error:
         sys.exit(f"trim: {error}")
     for step, value in sorted(readings.items()):
-        print(f"read code {step}: {value:.4f} uA")
+        print(f"read code {step}: {value:.4f} uA, I_REF {currents[step][1]:.4f} uA")
     supply, reference = currents[code]
     print(f"code = {code}")
     print(f"target_idd_ua = {target:.4f}")

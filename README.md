@@ -114,11 +114,23 @@ Trim procedure
 The reference is trimmed once at 27 C and 1.2 V with the filter enabled and clocked and vin at agnd. Each trim
 mirror has 27 base units and groups of 1, 2, 4 and 8 units that the code steers either to the output or to a dump cascode on vdd,
 so every unit always conducts. The tester reads the macro's supply current averaged over whole clock periods
-at codes 0 and 15. The program solves for the trim step from the difference, with the design's ratio of 6.5 uA
-of supply current per uA of I_REF (8.5 in the two OTAs, less the steered units), predicts the code that gives
+at codes 0 and 15. The program solves for the trim step from the difference, predicts the code that gives
 1 uA, then reads the predicted code and its two neighbours and keeps the one whose supply current is nearest
-the predicted target. On a tester the readings go in a CSV with the columns `code` and `idd_ua`:
+the predicted target. It takes 6.45 uA of supply current per uA of I_REF, the mean of what the schematic gives
+at tt, ss and ff (6.46, 6.46 and 6.43, the rise from code 0 to code 15 over that of I_REF in the trim bench).
+The unit counts alone would give 6.5 (8.5 in the two OTAs, less the steered units). The trim bench prints its
+own figure as ratio_idd_iref and fails when it strays from 6.45 by more than 1 %. On a tester the readings go
+in a CSV with the columns `code` and `idd_ua`, one row a code:
 
     python3 -m sclp.trim readings.csv
 
-It prints the chosen code and fails with a message when a reading it needs is missing or garbled.
+It prints the chosen code, or fails with a message and prints no code when the readings cannot come from the
+macro:
+
+| Reading | Refused because |
+|---|---|
+| a missing, unreadable or non-finite value (inf, nan) | it is garbled |
+| 9.9E+37 | it is an instrument's overload value |
+| a second row for one code | the program cannot tell which to trust |
+| a rise from code 0 to code 15 outside 1.35 to 5.4 uA | the macro gives 2.4 (ss) to 3.0 uA (ff), and the window is half to twice the nominal 2.7 uA, so the unit or the range is wrong |
+| a prediction outside codes 0 to 15 | the reference cannot be trimmed to 1 uA |
