@@ -18,6 +18,20 @@ core:
 check-core:
 	$(PYTHON) -m sclp.capacitors --check
 
+.PHONY: held check-held ota-ac ota-noise clkgen-timing
+CORNER ?= tt
+
+# top level of the loop and noise benches, with its loop breaks
+held:
+	$(PYTHON) -m sclp.held
+
+check-held:
+	$(PYTHON) -m sclp.held --check
+
+# design benches that no row judges, at one corner (make ota-ac CORNER=ss_cold)
+ota-ac ota-noise clkgen-timing:
+	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) -j 1 --out build/$(subst -,_,$@)
+
 unit:
 	$(PYTHON) -m pytest -q tests
 

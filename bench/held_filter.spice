@@ -1,14 +1,3 @@
-* the blocks as sc_lowpass connects them, with a loop break at each OTA's inverting gate
-xbias vdd vss en trim0 trim1 trim2 trim3 ib1 ib2 bias_ref
-xclock vdd vss clk en p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
-xcore vdd vss agnd vin vg1 u1 vg2 vout p1 p1b p1e p1eb p2 p2b p2e p2eb sc_core
-xota1 vdd vss agnd gate1 u1 ib1 ota
-xota2 vdd vss agnd gate2 vout ib2 ota
-vbreak1 gate1 vg1 dc 0 ac 0
-vbreak2 gate2 vg2 dc 0 ac 0
-cw_ib1 ib1 vss 10f
-cw_ib2 ib2 vss 10f
-
 * bench-only dc paths across C4 and C2, three decades below crossover and noiseless
 rdc1 u1 vg1 50meg noisy=0
 rdc2 vout vg2 50meg noisy=0
