@@ -6,21 +6,32 @@ from sclp import capacitors, measure, post
 PERIOD = 25e-6
 
 
+# the converter's reset comes 3 us into phase 1, and conv settles with this time constant early in phase 2
+RESET_S = 3e-6
+TRACK_TAU_S = 1e-6
+
+
 def converter_waves(path, tones, gain, stop=1.76e-3, step=50e-9):
-    """clk high in the first half of each period; conv holds gain times the last falling-edge sample of vin
-    (around agnd) through phase 2 and 3 us into phase 1, and sits at agnd otherwise."""
+    """clk is high in the first half of each period (phase 1). When p2 closes at a falling clk edge, conv leaves
+    agnd and settles with vout on the output of the vin sample taken at that edge. It holds from the rising edge
+    until the reset and then sits at agnd."""
     time = np.arange(0, stop, step)
     clk = np.where((time % PERIOD) < PERIOD / 2, 1.2, 0.0)
 
     def vin_at(instants):
         return 0.45 + sum(amplitude * np.sin(2 * np.pi * frequency * instants) for frequency, amplitude in tones)
 
+    def output(instants):
+        return sum(gain(frequency) * amplitude * np.sin(2 * np.pi * frequency * instants)
+                   for frequency, amplitude in tones) * (instants > 0)
+
     last_fall = np.floor((time - PERIOD / 2) / PERIOD) * PERIOD + PERIOD / 2
     since = time - last_fall
-    holding = (last_fall > 0) & (since < PERIOD / 2 + 3e-6)
-    held = 0.45 + sum(gain(frequency) * amplitude * np.sin(2 * np.pi * frequency * last_fall)
-                      for frequency, amplitude in tones)
-    conv = np.where(holding, held, 0.45)
+    settling = np.exp(-np.minimum(since, PERIOD / 2) / TRACK_TAU_S)
+    track = output(last_fall) * (1 - settling)
+    tracking = (last_fall > 0) & (since < PERIOD / 2)
+    holding = (last_fall > 0) & (since >= PERIOD / 2) & (since < PERIOD / 2 + RESET_S)
+    conv = 0.45 + np.where(tracking | holding, track, 0.0)
     np.savetxt(path, np.column_stack([time, clk, time, vin_at(time), time, conv]))
     return path
 
@@ -47,6 +58,19 @@ def test_output_is_read_after_the_rising_edge_not_the_reset(tmp_path):
     falling, vin, rising, out = post.converter_samples(path)
     assert np.all(rising > falling) and np.all(rising - falling < PERIOD)
     assert np.max(np.abs(out - 0.45)) > 0.1
+
+
+def test_an_early_read_fails_the_gain_limit(tmp_path):
+    # read 1 us after the falling clk edge, conv is still settling
+    ideal = 10 ** (float(capacitors.gain_db(1e3)) / 20)
+    path = converter_waves(tmp_path / "early.dat", [(1e3, 0.25)], lambda frequency: ideal)
+    falling, vin, rising, _ = post.converter_samples(path)
+    time, waves = measure.read_columns(path, ["clk", "vin", "conv"])
+    early = measure.sample(time, waves["conv"], falling + post.HOLD_READ_S)
+    input_amplitude = measure.tone_fit(falling, vin, [1e3])[0][0]
+    early_gain = 20 * np.log10(measure.tone_fit(falling, early, [1e3])[0][0] / input_amplitude)
+    assert abs(early_gain - float(capacitors.gain_db(1e3))) > 0.3
+    assert abs(post.gain_error(path)["gain_err_db"]) < 2e-3
 
 
 def test_a_clock_that_never_toggles_fails(tmp_path):
