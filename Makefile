@@ -18,7 +18,7 @@ core:
 check-core:
 	$(PYTHON) -m sclp.capacitors --check
 
-.PHONY: held check-held ota-ac ota-noise clkgen-timing
+.PHONY: held check-held ota-ac ota-noise clkgen-timing c7-charge
 CORNER ?= tt
 
 # top level of the loop and noise benches, with its loop breaks
@@ -31,6 +31,10 @@ check-held:
 # design benches that no row judges, at one corner (make ota-ac CORNER=ss_cold)
 ota-ac ota-noise clkgen-timing:
 	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) -j 1 --out build/$(subst -,_,$@)
+
+c7-charge:
+	signoff sim $(CONFIG) c7_charge --corner $(CORNER) --at vsig=0.2,0.25,0.3,0.35,0.4,0.45,0.5,0.55,0.6,0.65,0.7 \
+		-j 2 --out build/c7_charge
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -47,6 +47,15 @@ Trim steps smaller than a 35th of the code-8 current
    whose source falls by 17 mV from code 0 to code 15 and takes 0.9 % from the base units. The program now counts
    the base as 27.8 steps, the figure that bias_trim gives at tt, ss and ff within 0.2 steps.
 
+Trim ratio taken from the unit counts
+   With 6.5 uA of supply current per uA of I_REF, the count of the OTAs' mirror units, the trim program kept code
+   5 (1.021 uA) over code 4 (0.990 uA) at ff. The schematic's supply rises by only 6.46 (tt and ss) and 6.43 (ff)
+   times the rise of I_REF from code 0 to code 15, so the target sat 1.1 % high at ff. The program now takes
+   6.45, and the trim bench fails when the macro's own figure strays from it by more than 1 %. What is left
+   comes from the base, which is worth 27.7 steps at tt and ss and 27.9 at ff, and puts the target 0.45 % low at
+   tt and ss and 0.4 % high at ff (trim at each corner, 27 C). At ss this keeps code 12 (0.986 uA) where code 13
+   gives 1.011 uA.
+
 Clock generator
 ---------------
 

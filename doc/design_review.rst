@@ -21,25 +21,28 @@ later added the cases S1 to S3.
      - breaks atten
      - C7's top plate is on vin in phase 1 and floats in phase 2. The benches read the converter's 2 pF
        capacitor after the rising clk edge.
-     - filter_stop (atten) and filter_1k at every corner
+     - filter_1k at tt, ss_cold and ff_hot. filter_stop at ff_hot (12, 14, 16 and 19 kHz), tt (19 kHz) and ss_cold
+       (14 kHz). The filter_stop runs at tt (12, 14 and 16 kHz) and ss_cold (12, 16 and 19 kHz) stopped, so R1 is
+       not covered there.
    * - R2
      - With the switches held, vg1 and vg2 see only capacitors, so the AC margin and .noise describe an
        amplifier in triode.
      - breaks pm and noise silently
      - A bench-only, noiseless 50 MOhm path across C4 and C2. The decks print nothing unless u1 and u2 sit
        within 0.2 to 0.7 V.
-     - ota_loop, noise
+     - ota_loop at tt, ss_cold and ff_hot in both phases, noise at ss_cold and 85 C, both on the held top level
    * - R3
      - OTA2 follows the C7 ramp in phase 1 and lags by about 0.56 us, which costs up to 0.8 dB of attenuation.
      - costs margin
      - Attenuation budget of 0.8 dB for the OTA and 0.5 dB for coupling. OTA unity-gain frequency of at least
        0.35 MHz at every corner.
-     - filter_stop at every corner
+     - filter_stop at ff_hot (12, 14, 16 and 19 kHz), tt (19 kHz) and ss_cold (14 kHz). The other six runs
+       stopped, so R3 is not covered at tt (12, 14 and 16 kHz) or ss_cold (12, 16 and 19 kHz).
    * - R4
      - Both beta-multiplier branches carry the core current, so the supply budget was 1 uA short.
      - loses the stretch
      - Core at 0.5 uA a branch, trim mirror scales it to I_REF.
-     - trim (supply, supply_stretch)
+     - trim at tt (supply, supply_stretch)
    * - R5
      - Faults and trim runs were left out of the CPU count.
      - costs CI time
@@ -54,40 +57,128 @@ later added the cases S1 to S3.
      - Rounding and the trim mirror's carry error reach 6.4 % with small unit devices.
      - breaks ref_trim
      - Units of 18 um2, and the trim program reads the predicted code and its neighbours.
-     - trim at every corner, tests/test_trim.py
+     - trim at tt, ss_cold and ff_hot, tests/test_trim.py. No mismatch run of the trim has been made.
    * - R8
      - The stretch attenuation of 30 dB needs losses under 0.45 dB.
      - stretch only
      - Counts maximize the ideal attenuation (30.45 dB).
-     - atten_stretch, printed
+     - atten_stretch, printed for the six filter_stop runs that finished (see R1)
    * - R9
      - VTN plus abs(VTP) is 1.08 V at L = 0.13 um in the slow corner, so mid-swing gates barely conduct.
      - can break atten at ss_cold
      - Gates at L = 0.5 um, at worst 15 kOhm over 0.2 to 0.7 V at ss -20 C 1.08 V, and the C7 gate scaled by
        C7/C6 so both input samples have one time constant.
-     - filter_stop at ss_cold
+     - filter_stop at ss_cold at 14 kHz alone. The runs at 12, 16 and 19 kHz stopped, so R9 is not covered
+       in full.
    * - R10
      - A start-up that needs the supply ramp passes a bench that only ramps vdd.
      - breaks startup
      - bias_startup ramps either vdd or en, fast and slow.
-     - bias_startup at every corner
+     - bias_startup at tt, ss_cold and ff_hot, each ramp
    * - S1
      - A converter clocked from clk alone connects its reset capacitor before C7's top plate has opened and
        leaves vout about 9 mV low.
      - breaks gain and THD in the chip
      - p2 and p2b are pins of the macro. The benches' converter samples only while p2 is high and is reset by
        its own timing in mid phase 1.
-     - filter_1k, filter_stop
+     - filter_1k at tt, ss_cold and ff_hot, and the six filter_stop runs that finished (see R1)
    * - S2
      - With the filter held in one phase, OTA1's flicker noise never reaches vout, although the clocked filter
        carries it with a gain of (C6 + C3)/C3.
      - can hide a miss of noise
      - The noise estimate carries each OTA's input density through the sampled transfer of the charge
        equations, with the white part folded by the clock.
-     - noise, tests/test_noise.py
+     - noise at ss_cold and 85 C, tests/test_noise.py
    * - S3
      - Trim writes from a host on another clock have no synchroniser and can be lost.
      - breaks trim in the chip
      - The control logic must synchronise trim_we and capture trim_d on its synchronised edge, with both held
        for three clk periods. The logic is not built yet.
      - listed in signoff/pending
+
+First cut
+---------
+
+The first cut at transistor level was read with its benches, measurement code and tests, and each finding was
+checked with a run at one corner. Runs named below are `signoff sim` runs on the schematic netlists with
+estimated wire loads, made on this machine after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T2
+     - The trim program picks a code from garbled tester readings. Code 15 read as 9.9E+37 or inf gives code 0,
+       readings in mA give code 15, and a second code-8 row gives code 9, all with exit 0.
+     - breaks ref_trim on a die
+     - The program refuses non-finite readings, the overload value, a second row for one code, a rise from
+       code 0 to code 15 outside 1.35 to 5.4 uA (half to twice the nominal) and a prediction outside codes 0
+       to 15, each with a message and no code.
+     - tests/test_trim.py: test_non_finite_or_overload_reading_is_refused,
+       test_readings_in_milliamperes_are_refused, test_rise_outside_the_window_is_refused,
+       test_prediction_outside_the_codes_is_refused, test_garbled_csv_fails, test_program_exits_with_a_message
+   * - T3
+     - The OTA share of the noise estimate, 87 % of its power, had no known-answer test. Dropping the clock
+       folding or taking four times the OTA power passed every test.
+     - hides a miss of noise
+     - Known-answer cases below 100 Hz, where the answers follow from the formula in the test. Each phase is now
+       folded with its own loop crossover, taken from ota_loop in that phase. At ss_cold and 85 C the estimate
+       is 106.7 uV (OTA1 76.5, OTA2 62.1, kT/C 41.1), with OTA1 crossing at 369 and 227 kHz and OTA2 at 234 and
+       459 kHz in phases 1 and 2.
+     - tests/test_noise.py: test_first_ota_white_noise_known_answer,
+       test_each_phase_is_folded_with_its_own_crossover, test_ktc_known_answer_at_85_c. Each fails with the
+       folding dropped, with four times the OTA power, and with one crossover for both phases (tried on a
+       scratch copy). noise at ss_cold and 85 C.
+   * - T4
+     - The converter tests could not tell the read phase. A read at the falling clk edge passed every post test,
+       yet gives +0.231 dB and -36 dBc on the tt waveform.
+     - hides a miss of gain and THD
+     - The synthetic converter leaves agnd when p2 closes, settles with vout through early phase 2 and holds only
+       from the rising edge.
+     - tests/test_post.py: test_an_early_read_fails_the_gain_limit. With the read moved to the falling edge, four
+       of the six post tests fail (tried on a scratch copy).
+   * - T5
+     - The trim program took 6.5 uA of supply per uA of I_REF, against 6.43 to 6.46 in the macro, and kept code 5
+       (1.021 uA) over code 4 (0.990 uA) at ff. Its tests built their readings from the program's own constants,
+       so a doubled ratio passed them.
+     - costs 1 % of trim margin, hides a wrong model
+     - The ratio is 6.45, the mean of the macro's rise in supply current over its rise in I_REF from code 0 to
+       code 15 at tt, ss and ff. The trim bench prints its own figure and fails when it strays by more than 1 %.
+       The tests use the macro's readings at the three corners and the bias_trim steps, and bound the chosen
+       code's error by half a step plus 0.5 % (the spread of the base and ratio over the corners).
+     - tests/test_trim.py, which fail with the ratio at 6.5 or doubled. trim at tt (code 8, 0.997 uA, 10.17 uA
+       supply, ratio 6.463), ss_cold (code 12, 0.986 uA, 9.67 uA, 6.460) and ff_hot (code 4, 0.990 uA, 10.64 uA,
+       6.431), all at 27 C and 1.2 V. At ss the target sits 0.45 % low, so code 12 is kept where code 13 gives
+       1.011 uA.
+   * - T6
+     - The table above claimed filter_stop at ss_cold for R1, R3 and R9, whose runs had stopped.
+     - misleads
+     - Every cell names the bench and the corners whose runs finished, and says where a run stopped.
+     - this document
+
+Lesser points
+-------------
+
+Held top level
+   The ota_loop and noise benches repeated the top level by hand and lacked its 2 pF agnd decoupling and the
+   clock wire loads. They now include bench/held_top.spice, which `python3 -m sclp.held` copies from
+   circuit/sc_lowpass.spice with each OTA's inverting input moved onto a break source. A generated copy was
+   chosen because the break needs a node of its own, and this leaves the product netlist unchanged for the
+   filter benches while a unit test (test_held_top_level_follows_the_product) fails when the two differ. The
+   noise command runs bench/ota_loop.sp itself in both phases and appends its noise analyses, so the operating
+   point check and the crossovers live in one deck. On the new top level pm_int1 is 85.5 and 90.5 degrees at tt,
+   87.1 and 92.2 at ss_cold and 82.7 and 88.3 at ff_hot (phases 1 and 2), and pm_int2 is 79.2 and 92.9, 81.4
+   and 94.1, and 76.4 and 89.4 (ota_loop, each corner).
+
+Design benches run by nothing
+   bench/ota_ac.sp, bench/ota_noise.sp and bench/clkgen_timing.sp are benches of signoff/sc_lowpass.toml with
+   no row, and `make ota-ac`, `make ota-noise` and `make clkgen-timing` run each at one corner. All three ran at
+   tt, and clkgen_timing also at ff_hot.
+
+C7 charge on vg2
+   See the design note on C7's input gate.

@@ -105,7 +105,7 @@ Two commands cover the work:
 | `make filter` | installs the Python packages, runs the whole filter at tt and prints its figures |
 | `make test` | the test command: builds the sizing tables, checks the generated capacitors, runs pytest, then `signoff run` on every configuration in signoff/, and prints the pending list |
 
-Three design benches that no row judges run at one corner through `signoff sim`, at tt unless `CORNER` is
+Four design benches that no row judges run at one corner through `signoff sim`, at tt unless `CORNER` is
 given (for example `make ota-ac CORNER=ss_cold`), each into build/ under its own name:
 
 | Command | Bench | What it prints |
@@ -113,6 +113,7 @@ given (for example `make ota-ac CORNER=ss_cold`), each into build/ under its own
 | `make ota-ac` | bench/ota_ac.sp | the OTA alone in either integrator's capacitive loop: operating point, supply current, DC gain, crossover and phase margin |
 | `make ota-noise` | bench/ota_noise.sp | the OTA's input-referred noise in unity feedback, at 1 kHz and 20 kHz and over 1 Hz to 4 kHz |
 | `make clkgen-timing` | bench/clkgen_timing.sp | the clock generator's phase crossings, non-overlap, early lead, skew, supply current and hold with en low |
+| `make c7-charge` | bench/c7_charge.sp | the charge that C7's input gate puts on vg2 when phase 1 ends, for vin from 0.2 to 0.7 V |
 
 The ota_loop and noise benches hold the filter in one phase and break each OTA's loop at its inverting gate.
 They include bench/held_top.spice, which `make held` (`python3 -m sclp.held`) generates from
