@@ -98,3 +98,18 @@ Converter reset race
    A converter reset by the complement of p2 is cleared at the instant it stops sampling, so a read at the clk
    edge caught half a reset. The bench converter now holds its sample and is reset by its own timing 3 us into
    phase 1, and the output is read 1 us after the rising clk edge.
+
+Charge of C7's input gate on vg2
+   C7's bottom plate sits on vg2 in both phases, so the channel charge that its input gate (p1, p1b) releases
+   when phase 1 ends goes onto C2. The gate takes it back when it closes on vin in the next phase 1, so the charge
+   is not integrated and shows only on vout in phase 2, where the converter reads. c7_charge at tt gives -0.52 fC
+   at vin = 0.2 V, -0.22 fC at 0.45 V and +0.28 fC at 0.7 V, a slope of 1.6 fF at agnd, so the output read in
+   phase 2 carries -2.7e-4 times the vin sample beside the filter's response. Against the ideal response of the
+   counts, this moves the 1 kHz gain by +0.003 dB and the attenuation by +0.09 dB at 12 kHz, -1.7 dB at 14 kHz
+   (57.4 to 55.7 dB, next to the zero), -0.13 dB at 16 kHz and -0.09 dB at 19 kHz. Runs at tt on a scratch copy
+   whose C7 gate was a charge-free conductance agree. filter_1k gave +0.0025 dB against +0.0053 dB with the gate,
+   and filter_stop (with the breakpoint windows of the long runs) gave 30.35, 58.03, 34.61 and 30.48 dB at 12,
+   14, 16 and 19 kHz against 30.44, 56.64, 34.48 and 30.40 dB with the gate. The curvature of the charge gives a
+   second harmonic near -89 dBc at 1 kHz and 250 mV peak, which partly cancels the rest: THD was -87.2 dBc
+   without the gate's charge and -93.7 dBc with it. The 0.08 dB at 19 kHz lies well inside the 0.5 dB coupling
+   budget, so the gate stays on the late phase.

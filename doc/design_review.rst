@@ -136,7 +136,7 @@ estimated wire loads, made on this machine after the fix.
        scratch copy). noise at ss_cold and 85 C.
    * - T4
      - The converter tests could not tell the read phase. A read at the falling clk edge passed every post test,
-       yet gives +0.231 dB and -36 dBc on the tt waveform.
+       yet gave +0.231 dB and -36 dBc on the tt waveform in the review.
      - hides a miss of gain and THD
      - The synthetic converter leaves agnd when p2 closes, settles with vout through early phase 2 and holds only
        from the rising edge.
@@ -181,4 +181,7 @@ Design benches run by nothing
    tt, and clkgen_timing also at ff_hot.
 
 C7 charge on vg2
-   See the design note on C7's input gate.
+   C7's input gate opens on the late phase, so its charge reaches vg2 and shows on vout in phase 2. At tt it
+   costs +0.003 dB of 1 kHz gain and 0.08 dB of attenuation at 19 kHz, from the gate's charge per edge (c7_charge)
+   against C2 and from filter runs with a charge-free gate. The design note on the charge of C7's input gate has
+   the figures.

@@ -67,9 +67,9 @@ program picked at each corner. The filter benches run at the reset code 1000.
 | atten_stretch | at least 30 dB | 30.36 dB least, same runs | stretch |
 | supply: tt, 1.2 V, 27 C, after trim | 1 to 20 uA | 10.17 uA (code 8) | met |
 | supply_stretch | at most 10 uA | 10.17 uA | stretch, missed |
-| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 1.011 (ss, code 13), 1.021 uA (ff, code 5) | met |
+| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 0.986 (ss, code 12), 0.990 uA (ff, code 4), from `signoff sim` of trim at each corner after the ratio was taken from the schematic | met |
 | thd: 1 kHz, 250 mV peak, tt | at most -55 dBc | -93.7 dBc | met |
-| noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 113.9 uV (OTA1 74, OTA2 76, kT/C 41) | met |
+| noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 106.7 uV (OTA1 76.5, OTA2 62.1, kT/C 41.1), from `signoff sim` of noise with each phase folded on its own crossover | met |
 | pm_int1: both phases, every corner | at least 55 deg | 82.7 to 92.2 deg | met |
 | pm_int2: both phases, every corner | at least 55 deg | 76.4 to 94.1 deg | met |
 | startup: vdd or en ramp, 1 us and 1 ms | at least 0.5 uA | 0.72 to 1.32 uA | met |
