@@ -107,7 +107,8 @@ Charge of C7's input gate on vg2
    phase 2 carries -2.7e-4 times the vin sample beside the filter's response. Against the ideal response of the
    counts, this moves the 1 kHz gain by +0.003 dB and the attenuation by +0.09 dB at 12 kHz, -1.7 dB at 14 kHz
    (57.4 to 55.7 dB, next to the zero), -0.13 dB at 16 kHz and -0.09 dB at 19 kHz. Runs at tt on a scratch copy
-   whose C7 gate was a charge-free conductance agree. filter_1k gave +0.0025 dB against +0.0053 dB with the gate,
+   whose C7 gate was a charge-free conductance agree within 0.01 dB, except next to the zero (-1.4 dB at
+   14 kHz). filter_1k gave +0.0025 dB against +0.0053 dB with the gate,
    and filter_stop (with the breakpoint windows of the long runs) gave 30.35, 58.03, 34.61 and 30.48 dB at 12,
    14, 16 and 19 kHz against 30.44, 56.64, 34.48 and 30.40 dB with the gate. The curvature of the charge gives a
    second harmonic near -89 dBc at 1 kHz and 250 mV peak, which partly cancels the rest: THD was -87.2 dBc
