@@ -24,7 +24,7 @@ TT_IREF = [0.77215, 0.80013, 0.82807, 0.856, 0.88389, 0.91176, 0.9396, 0.96743,
 SS_IREF = [0.68701, 0.71192, 0.73681, 0.76168, 0.78652, 0.81134, 0.83614, 0.86092,
            0.88568, 0.91042, 0.93514, 0.95984, 0.98452, 1.0092, 1.0338, 1.0585]
 BIAS_TRIM = {"ff": (FF_IREF, 6.43), "tt": (TT_IREF, 6.46), "ss": (SS_IREF, 6.46)}
-# supply current that does not follow I_REF (clock generator, start-up, cascode bias branches)
+# supply current that does not move with the code, as at tt (10.17 uA at code 8 less 6.46 times 0.997 uA)
 OTHER_UA = 3.7
 # The program's target in I_REF may be off by the spread of the base (27.7 to 27.9 steps) and of the ratio
 # (6.43 to 6.46) over the corners, 0.5 % at most.
