@@ -100,7 +100,7 @@ First cut
 ---------
 
 The first cut at transistor level was read with its benches, measurement code and tests, and each finding was
-checked with a run at one corner. Runs named below are `signoff sim` runs on the schematic netlists with
+checked with a run at one corner. Runs named below are ``signoff sim`` runs on the schematic netlists with
 estimated wire loads, made on this machine after the fix.
 
 .. list-table::
@@ -166,7 +166,7 @@ Lesser points
 
 Held top level
    The ota_loop and noise benches repeated the top level by hand and lacked its 2 pF agnd decoupling and the
-   clock wire loads. They now include bench/held_top.spice, which `python3 -m sclp.held` copies from
+   clock wire loads. They now include bench/held_top.spice, which ``python3 -m sclp.held`` copies from
    circuit/sc_lowpass.spice with each OTA's inverting input moved onto a break source. A generated copy was
    chosen because the break needs a node of its own, and this leaves the product netlist unchanged for the
    filter benches while a unit test (test_held_top_level_follows_the_product) fails when the two differ. The
