@@ -176,9 +176,9 @@ Held top level
    and 94.1, and 76.4 and 89.4 (ota_loop, each corner).
 
 Design benches run by nothing
-   bench/ota_ac.sp, bench/ota_noise.sp and bench/clkgen_timing.sp are benches of signoff/sc_lowpass.toml with
-   no row, and `make ota-ac`, `make ota-noise` and `make clkgen-timing` run each at one corner. All three ran at
-   tt, and clkgen_timing also at ff_hot.
+   bench/ota_ac.sp, bench/ota_noise.sp and bench/clkgen_timing.sp are now benches of signoff/sc_lowpass.toml
+   with no row, and ``make ota-ac``, ``make ota-noise`` and ``make clkgen-timing`` run each at one corner. All
+   three ran at tt, and clkgen_timing also at ff_hot. bench/c7_charge.sp, run by ``make c7-charge``, joins them.
 
 C7 charge on vg2
    C7's input gate opens on the late phase, so its charge reaches vg2 and shows on vout in phase 2. At tt it
