@@ -47,6 +47,15 @@ Trim steps smaller than a 35th of the code-8 current
    whose source falls by 17 mV from code 0 to code 15 and takes 0.9 % from the base units. The program now counts
    the base as 27.8 steps, the figure that bias_trim gives at tt, ss and ff within 0.2 steps.
 
+Trim ratio taken from the unit counts
+   With 6.5 uA of supply current per uA of I_REF, the count of the OTAs' mirror units, the trim program kept code
+   5 (1.021 uA) over code 4 (0.990 uA) at ff. The schematic's supply rises by only 6.46 (tt and ss) and 6.43 (ff)
+   times the rise of I_REF from code 0 to code 15, so the target sat 1.1 % high at ff. The program now takes
+   6.45, and the trim bench fails when the macro's own figure strays from it by more than 1 %. What is left
+   comes from the base, which is worth 27.7 steps at tt and ss and 27.9 at ff, and puts the target 0.45 % low at
+   tt and ss and 0.4 % high at ff (trim at each corner, 27 C). At ss this keeps code 12 (0.986 uA) where code 13
+   gives 1.011 uA.
+
 Clock generator
 ---------------
 
@@ -90,6 +99,22 @@ Converter reset race
    edge caught half a reset. The bench converter now holds its sample and is reset by its own timing 3 us into
    phase 1, and the output is read 1 us after the rising clk edge.
 
+Charge of C7's input gate on vg2
+   C7's bottom plate sits on vg2 in both phases, so the channel charge that its input gate (p1, p1b) releases
+   when phase 1 ends goes onto C2. The gate takes it back when it closes on vin in the next phase 1, so the charge
+   is not integrated and shows only on vout in phase 2, where the converter reads. c7_charge at tt gives -0.52 fC
+   at vin = 0.2 V, -0.22 fC at 0.45 V and +0.28 fC at 0.7 V, a slope of 1.6 fF at agnd, so the output read in
+   phase 2 carries -2.7e-4 times the vin sample beside the filter's response. Against the ideal response of the
+   counts, this moves the 1 kHz gain by +0.003 dB and the attenuation by +0.09 dB at 12 kHz, -1.7 dB at 14 kHz
+   (57.4 to 55.7 dB, next to the zero), -0.13 dB at 16 kHz and -0.09 dB at 19 kHz. Runs at tt on a scratch copy
+   whose C7 gate was a charge-free conductance agree within 0.01 dB, except next to the zero (-1.4 dB at
+   14 kHz). filter_1k gave +0.0025 dB against +0.0053 dB with the gate,
+   and filter_stop (with the breakpoint windows of the long runs) gave 30.35, 58.03, 34.61 and 30.48 dB at 12,
+   14, 16 and 19 kHz against 30.44, 56.64, 34.48 and 30.40 dB with the gate. The curvature of the charge gives a
+   second harmonic near -89 dBc at 1 kHz and 250 mV peak, which partly cancels the rest: THD was -87.2 dBc
+   without the gate's charge and -93.7 dBc with it. The 0.08 dB at 19 kHz lies well inside the 0.5 dB coupling
+   budget, so the gate stays on the late phase.
+
 Layout of sc_core
 -----------------
 
@@ -112,12 +137,12 @@ agnd shorted to vss
    ends 0.29 um short of it.
 
 Virtual-ground islands above their load budget
-   The core's bench gives 343 to 349 fF from the vg2 island of phase 1 (vg2 with bot15) to the fixed nets, and
-   235 to 242 fF from the vg1 island of phase 2 (vg1 with bot36), against 0.3 pF each in the layout budget.
-   Most of it is the Metal5 bottom plates of 121 and 66 units and the Metal4 tracks that join them, with the
-   gates' own junctions. It lowers OTA2's feedback factor in phase 1, (C2 + C5) over the island's whole
-   capacitance, by about 1.8 %. No change was made, because pm_int2 and the gain and attenuation rows run on
-   the extracted array and hold.
+   core_charge (`signoff run signoff/sc_core.toml`, three corners) gives 343 to 349 fF from the vg2 island of
+   phase 1 (vg2 with bot15) to the fixed nets, and 235 to 242 fF from the vg1 island of phase 2 (vg1 with bot36),
+   against 0.3 pF each in the layout budget. Most of it is the Metal5 bottom plates of 121 and 66 units and the
+   Metal4 tracks that join them, with the gates' own junctions. It lowers OTA2's feedback factor in phase 1, (C2 +
+   C5) over the island's whole capacitance, by about 1.8 %. No change was made, because pm_int2 and the gain and
+   attenuation rows run on the extracted array and hold.
 
 Wide-metal spacing found nothing
    The first rule script measured no neighbour beside any wide line, because KLayout's two-layer separation

@@ -67,9 +67,9 @@ program picked at each corner. The filter benches run at the reset code 1000.
 | atten_stretch | at least 30 dB | 30.36 dB least, same runs | stretch |
 | supply: tt, 1.2 V, 27 C, after trim | 1 to 20 uA | 10.17 uA (code 8) | met |
 | supply_stretch | at most 10 uA | 10.17 uA | stretch, missed |
-| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 1.011 (ss, code 13), 1.021 uA (ff, code 5) | met |
+| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 0.986 (ss, code 12), 0.990 uA (ff, code 4), from `signoff sim` of trim at each corner after the ratio was taken from the schematic | met |
 | thd: 1 kHz, 250 mV peak, tt | at most -55 dBc | -93.7 dBc | met |
-| noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 113.9 uV (OTA1 74, OTA2 76, kT/C 41) | met |
+| noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 106.7 uV (OTA1 76.5, OTA2 62.1, kT/C 41.1), from `signoff sim` of noise with each phase folded on its own crossover | met |
 | pm_int1: both phases, every corner | at least 55 deg | 82.7 to 92.2 deg | met |
 | pm_int2: both phases, every corner | at least 55 deg | 76.4 to 94.1 deg | met |
 | startup: vdd or en ramp, 1 us and 1 ms | at least 0.5 uA | 0.72 to 1.32 uA | met |
@@ -105,6 +105,21 @@ Two commands cover the work:
 | `make filter` | installs the Python packages, runs the whole filter at tt and prints its figures |
 | `make test` | the test command: builds the sizing tables, checks the generated capacitors, runs pytest, then `signoff run` on every configuration in signoff/, and prints the pending list |
 
+Four design benches that no row judges run at one corner through `signoff sim`, at tt unless `CORNER` is
+given (for example `make ota-ac CORNER=ss_cold`), each into build/ under its own name:
+
+| Command | Bench | What it prints |
+|---|---|---|
+| `make ota-ac` | bench/ota_ac.sp | the OTA alone in either integrator's capacitive loop: operating point, supply current, DC gain, crossover and phase margin |
+| `make ota-noise` | bench/ota_noise.sp | the OTA's input-referred noise in unity feedback, at 1 kHz and 20 kHz and over 1 Hz to 4 kHz |
+| `make clkgen-timing` | bench/clkgen_timing.sp | the clock generator's phase crossings, non-overlap, early lead, skew, supply current and hold with en low |
+| `make c7-charge` | bench/c7_charge.sp | the charge that C7's input gate puts on vg2 when phase 1 ends, for vin from 0.2 to 0.7 V |
+
+The ota_loop and noise benches hold the filter in one phase and break each OTA's loop at its inverting gate.
+They include bench/held_top.spice, which `make held` (`python3 -m sclp.held`) generates from
+circuit/sc_lowpass.spice by moving each OTA's inverting input onto a break source, so the product netlist stays
+as the filter benches use it. A unit test fails when the generated file and the top level differ.
+
 `make tables` alone writes the gm/ID tables (`sclp/gmid.py`) and the clock generator's delay tables
 (`sclp/delay_tables.py`) into build/tables. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -114,11 +129,23 @@ Trim procedure
 The reference is trimmed once at 27 C and 1.2 V with the filter enabled and clocked and vin at agnd. Each trim
 mirror has 27 base units and groups of 1, 2, 4 and 8 units that the code steers either to the output or to a dump cascode on vdd,
 so every unit always conducts. The tester reads the macro's supply current averaged over whole clock periods
-at codes 0 and 15. The program solves for the trim step from the difference, with the design's ratio of 6.5 uA
-of supply current per uA of I_REF (8.5 in the two OTAs, less the steered units), predicts the code that gives
+at codes 0 and 15. The program solves for the trim step from the difference, predicts the code that gives
 1 uA, then reads the predicted code and its two neighbours and keeps the one whose supply current is nearest
-the predicted target. On a tester the readings go in a CSV with the columns `code` and `idd_ua`:
+the predicted target. It takes 6.45 uA of supply current per uA of I_REF, the mean of what the schematic gives
+at tt, ss and ff (6.46, 6.46 and 6.43, the rise from code 0 to code 15 over that of I_REF in the trim bench).
+The unit counts alone would give 6.5 (8.5 in the two OTAs, less the steered units). The trim bench prints its
+own figure as ratio_idd_iref and fails when it strays from 6.45 by more than 1 %. On a tester the readings go
+in a CSV with the columns `code` and `idd_ua`, one row a code:
 
     python3 -m sclp.trim readings.csv
 
-It prints the chosen code and fails with a message when a reading it needs is missing or garbled.
+It prints the chosen code, or fails with a message and prints no code when the readings cannot come from the
+macro:
+
+| Reading | Refused because |
+|---|---|
+| a missing, unreadable or non-finite value (inf, nan) | it is garbled |
+| 9.9E+37 | it is an instrument's overload value |
+| a second row for one code | the program cannot tell which to trust |
+| a rise from code 0 to code 15 outside 1.35 to 5.4 uA | the macro gives 2.4 (ss) to 3.0 uA (ff), and the window is half to twice the nominal 2.7 uA, so the unit or the range is wrong |
+| a prediction outside codes 0 to 15 | the reference cannot be trimmed to 1 uA |
