@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/sc_lowpass.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: deps tables core check-core unit layout rules signoff test filter clean
 
@@ -51,11 +52,11 @@ signoff:
 
 # the project's test command, as run by CI
 test: tables check-core unit layout rules
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the whole filter at the typical corner, figures only
-filter: deps
+filter: deps layout
 	signoff sim $(CONFIG) filter_1k --corner tt --samples 0
 	signoff sim $(CONFIG) filter_stop --corner tt --samples 0
 
