@@ -18,6 +18,27 @@ rtrim1 level1 trim1 10k
 rtrim0 level0 trim0 10k
 rsignal signal vin 1k
 
+* time-step breakpoints every 20 ns for 620 ns after the middle of each clk edge
+* A non-overlap ramp of clkgen otherwise lets one time step span the whole gate chain, and the kit's PSP, which
+* has no Newton limiting, then diverges. The corners sit 2.5 ns off the clk corners, because breakpoints that
+* coincide with them do not help. The window holds 1.4 times the chain that the ss delay tables give (sclp/breakpoints.py).
+vbreak0 break0 0 pulse(0 1 12502.5n 20n 20n 20n 12.5u)
+rbreak0 break0 0 1meg
+vbreak1 break1 0 pulse(0 1 12582.5n 20n 20n 20n 12.5u)
+rbreak1 break1 0 1meg
+vbreak2 break2 0 pulse(0 1 12662.5n 20n 20n 20n 12.5u)
+rbreak2 break2 0 1meg
+vbreak3 break3 0 pulse(0 1 12742.5n 20n 20n 20n 12.5u)
+rbreak3 break3 0 1meg
+vbreak4 break4 0 pulse(0 1 12822.5n 20n 20n 20n 12.5u)
+rbreak4 break4 0 1meg
+vbreak5 break5 0 pulse(0 1 12902.5n 20n 20n 20n 12.5u)
+rbreak5 break5 0 1meg
+vbreak6 break6 0 pulse(0 1 12982.5n 20n 20n 20n 12.5u)
+rbreak6 break6 0 1meg
+vbreak7 break7 0 pulse(0 1 13062.5n 20n 20n 20n 12.5u)
+rbreak7 break7 0 1meg
+
 xdut vdd vss agnd clk en trim0 trim1 trim2 trim3 vin vout p2 p2b sc_lowpass
 
 * converter: 2 pF that samples vout while p2 is high, holds, and is reset to agnd in mid phase 1
