@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import capacitors, measure
+from . import breakpoints, capacitors, measure
 
 SETTLE_S = 0.75e-3
 # the converter holds its sample from the fall of p2 until its reset 3 us into phase 1
@@ -63,6 +63,7 @@ def main():
     args = parser.parse_args()
     data = Path(args.data or Path(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat"))
     try:
+        latest_edge = breakpoints.check(data.with_name("phases.dat"))
         if args.bench == "filter_1k":
             result = gain_error(data)
             names = ["gain_err_db", "thd_dbc"]
@@ -72,10 +73,11 @@ def main():
                 raise measure.MeasurementError("no stopband frequency given (--fin or SIGNOFF_FIN)")
             result = attenuation(data, float(fin))
             names = ["atten_db"]
-    except (measure.MeasurementError, ValueError) as error:
+    except (measure.MeasurementError, breakpoints.EdgeError, ValueError) as error:
         sys.exit(f"{args.bench}: {error}")
     for name in names:
         print(f"{name} = {result[name]:.4f}")
+    print(f"phase_edge_ns = {latest_edge * 1e9:.1f}")
 
 
 if __name__ == "__main__":
