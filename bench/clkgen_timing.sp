@@ -54,6 +54,9 @@ cp2eb p2eb 0 50f
 .meas tran nonoverlap_ns param='1e9 * min(gap12, gap21)'
 .meas tran gapmax_ns param='1e9 * max(max(t2r, t2er) - min(t1f, t1ef), max(t1r, t1er) - min(t2f, t2ef))'
 
+* latest phase edge after the middle of the clk edge, which the filter benches' breakpoint windows must hold
+.meas tran chain_ns param='1e9 * max(max(t2r, t2er) - 50.0025u, max(t1r, t1er) - 62.5025u)'
+
 .meas tran early_ns param='1e9 * min(t1f - t1ef, t2f - t2ef)'
 .meas tran rise_lag_ns param='1e9 * min(t1r - t1er, t2r - t2er)'
 
