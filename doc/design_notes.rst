@@ -74,18 +74,63 @@ Run time of the long benches
    by 0.001 dB against the 50 ns run. The cap is 0.5 us since the time-step failures below.
 
 Time step too small at agnd
-   Runs at every corner stopped now and then with "timestep too small, trouble with node agnd", about 0.2 to
-   0.3 us after a clk edge, where a phase closes its gates after the quiet non-overlap gap, and once in a
-   clock-generator stack node. Which runs stop moves with any change of netlist or option, so a fix is only
-   trusted over many runs. None of these cured it: a 2 pF decoupling capacitor on agnd, a 1 TOhm shunt on every
-   node, more iterations per point, a time step capped at 0.2 us, maxord = 1, reltol = 3e-4 or 1e-4 (the last at
-   2.5 times the CPU time), gmin = 1e-11, slower phase edges, or KLU. With OTA inputs on an ideal source instead
-   of agnd it did not stop, which points at the input pairs' gate charge on agnd. A charge tolerance of 1 fC
-   (chgtol = 1e-12) with abstol = 10 pA let every hard case but one finish, and is what the configuration uses.
-   Runs that still stop are listed in signoff/pending. The shunt stays, because it gives the plates between two
-   open gates a dc level (0.45 pA at agnd, far below the 10 pA allowed for the floating C7 plate).
+   Long runs stopped with "timestep too small, trouble with node agnd" in 9 of 20 cases, 0.2 to 0.3 us after
+   a clk edge. The slow non-overlap ramp on d1 or d2 let the time step grow to 35 to 110 ns, so when the ramp
+   crossed its receiver's threshold, r1, s1, u1, p1e, f1, g1, v1 and p1 all switched inside one step. The
+   kit's PSP model has no Newton limiting. Its iterates overshot by volts of the wrong sign and reached NaN,
+   and ngspice retried the shorter step from the failed iterate, so every retry failed too. agnd was only the
+   first node that no source holds. Before the cause was known, a decoupling capacitor on agnd, a 1 TOhm shunt
+   on every node, a smaller step cap, maxord = 1, a tighter reltol, gmin, slower phase edges, KLU and a looser
+   abstol and chgtol each cured some of the cases at most.
+
+   The filter benches now place a breakpoint every 20 ns from the middle of each clk edge to 620 ns after it,
+   from eight pulse sources that each drive only a resistor. Their corners lie 2.5 ns off the corners of the
+   clk source, because breakpoints on those corners did not help. The trim bench's macro runs share the bench
+   pins and get the same breakpoints. The ss delay tables give 410 ns for the longest chain (the fall of clk
+   to the rise of p2, with the capacitors at wcs), and the post fails a run whose p1 or p2 edge comes more
+   than 600 ns after its clk edge, 1.46 times that chain. The latest edges measured in the filter runs are
+   212 ns at ff_hot, 263 ns at tt and 364 ns at ss_cold (mismatch samples included).
+
+   With the breakpoints every long run finished with method = gear alone: filter_stop at the three corners
+   and four frequencies, and filter_1k at tt, ss_cold and ff_hot with its 8 samples at each. The shunt and
+   the loose abstol and chgtol were therefore dropped, and ota_loop, noise, bias_startup, bias_trim and trim
+   still run at every corner without them. The default charge tolerance costs time points, though. The
+   filter_1k run at tt was repeated with each option set (CPU times taken with four to seven other runs on
+   the 8 cores):
+
+   ==========================================  ==========  =======  ===========  =========
+   Bench and options                           Iterations  CPU (s)  Gain (dB)    THD (dBc)
+   ==========================================  ==========  =======  ===========  =========
+   no breakpoints, shunt, abstol, chgtol       57,946      53       +0.0053      -93.7
+   breakpoints, shunt, abstol, chgtol          87,593      79       +0.0053      -95.0
+   breakpoints, gear alone (kept)              152,856     144      +0.0067      -77.1
+   breakpoints, shunt                          151,900     122      +0.0070      -79.8
+   breakpoints, abstol = 1e-11                 154,072     129      +0.0048      -82.1
+   breakpoints, chgtol = 1e-13                 111,377     94       +0.0074      -78.8
+   breakpoints, chgtol = 1e-12                 88,597      74       +0.0055      -94.8
+   breakpoints, reltol = 1e-4                  268,542     215      +0.0058      -84.9
+   ==========================================  ==========  =======  ===========  =========
+
+   The gain moves by less than 0.003 dB. THD follows the tolerances, and not in one direction, so the harmonics
+   at this level come from the numerical error of the transient rather than from the circuit. Every set stays more than
+   20 dB inside the specification's -55 dBc. chgtol = 1e-12 alone would halve the CPU time again, and can be
+   restored if the extracted array pushes a long run past its 3 minutes.
 
 Converter reset race
    A converter reset by the complement of p2 is cleared at the instant it stops sampling, so a read at the clk
    edge caught half a reset. The bench converter now holds its sample and is reset by its own timing 3 us into
    phase 1, and the output is read 1 us after the rising clk edge.
+
+Supply current
+--------------
+
+Supply stretch of 10 uA
+   The trimmed macro draws 10.17 uA at tt (code 8), against the 10 uA stretch. One attempt halved the cascode
+   bias branch of each OTA (xmcp, xmcb and xmxb at half width, so 0.125 uA at the same current density),
+   which saves 0.25 uA at a given I_REF. The phase margins, start-up and noise moved by less than 0.2 degrees,
+   nA and uV, and the supply at code 9 fell from 10.35 to 10.10 uA. The trim bench, however, picked code 10 at
+   tt (1.052 uA, 10.27 uA), code 14 at ss (1.036 uA) and code 6 at ff (1.053 uA), so ref_trim was missed at tt
+   and ff. The trim program aims at a supply current that it derives from the design's ratio of 6.5 uA of
+   supply per uA of I_REF, and a lower ratio makes it raise I_REF until the old supply current is reached.
+   The change was reverted. A saving in the OTAs can only reach the stretch together with a matching ratio in
+   the trim program.

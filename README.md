@@ -62,9 +62,9 @@ program picked at each corner. The filter benches run at the reset code 1000.
 |---|---|---|---|
 | function_tt: 1 kHz gain minus ideal, tt | within 0.3 dB | +0.005 dB | met |
 | gain_1k: the same, every corner | within 0.3 dB | +0.003 to +0.008 dB | met on the schematic; the extracted array is not drawn yet |
-| gain_1k_mismatch: 8 fixed-seed samples | within 0.3 dB | +0.004 to +0.009 dB in the 5 samples that finished | pending: ngspice stopped in samples 2, 3 and 7 |
-| atten: 12, 14, 16, 19 kHz, every corner | at least 28 dB | 30.36 dB least, in the 6 runs that finished | pending: ngspice stopped in 6 of 12 runs |
-| atten_stretch | at least 30 dB | 30.36 dB least, same runs | stretch |
+| gain_1k_mismatch: 8 fixed-seed samples | within 0.3 dB | +0.003 to +0.010 dB at tt, +0.001 to +0.014 dB with the same seeds at ss_cold and ff_hot (signoff sim) | met |
+| atten: 12, 14, 16, 19 kHz, every corner | at least 28 dB | 30.34 dB least (ff_hot, 19 kHz), all 12 runs (signoff sim) | met |
+| atten_stretch | at least 30 dB | 30.34 dB least, same runs | stretch, met |
 | supply: tt, 1.2 V, 27 C, after trim | 1 to 20 uA | 10.17 uA (code 8) | met |
 | supply_stretch | at most 10 uA | 10.17 uA | stretch, missed |
 | ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 1.011 (ss, code 13), 1.021 uA (ff, code 5) | met |
@@ -84,11 +84,14 @@ both made by `python3 -m sclp.plots` from the run's folder.
 
 Figures that no row judges yet are listed in `signoff/pending`, which CI prints.
 
-Bench run times: each run is single-threaded, and these are the wall times of the runs in the
-same whole signoff run on 8 cores, which are close to their CPU times: filter_1k 100 to 156 s, filter_stop 75 to
-123 s (runs that stopped early are shorter), trim 49 to 75 s (five macro transients), ota_loop 4 to 20 s,
-noise 9 s, bias_startup 4 to 5 s. The whole signoff run took about 6 minutes on 8 cores, and `.ci/run` on a
-fresh clone with an empty HOME about 10 minutes in all.
+Bench run times: each run is single-threaded. With the breakpoint windows, filter_1k took 124 to 150 s of
+CPU in each of its 27 runs at tt, ss_cold and ff_hot, and filter_stop 126 to 155 s of wall time in its 12 runs
+(118 to 130 s of CPU at the crossings), both from `signoff sim` with five runs at a time on 8 cores. The
+breakpoints and the default charge tolerance take 2.6 times the iterations of the earlier bench (Design
+notes, Time step too small at agnd). Timed by wall clock in the same way, trim took 51 to 59 s (five macro
+transients, which share the breakpoints), ota_loop 1 to 13 s, noise 3 s and bias_startup 2 to 4 s. The whole
+signoff run has not been timed again since the breakpoints were added. Before them it took about 6 minutes
+on 8 cores, and `.ci/run` on a fresh clone with an empty HOME about 10 minutes in all.
 
 Tools
 -----
