@@ -127,8 +127,8 @@ Supply current
 Supply stretch of 10 uA
    The trimmed macro draws 10.17 uA at tt (code 8), against the 10 uA stretch. One attempt halved the cascode
    bias branch of each OTA (xmcp, xmcb and xmxb at half width, so 0.125 uA at the same current density),
-   which saves 0.25 uA at a given I_REF. The phase margins, start-up and noise moved by less than 0.2 degrees,
-   nA and uV, and the supply at code 9 fell from 10.35 to 10.10 uA. The trim bench, however, picked code 10 at
+   which saves 0.25 uA at a given I_REF. The phase margins moved by less than 0.2 degrees, start-up and noise
+   did not change, and the supply at code 9 fell from 10.35 to 10.10 uA. The trim bench, however, picked code 10 at
    tt (1.052 uA, 10.27 uA), code 14 at ss (1.036 uA) and code 6 at ff (1.053 uA), so ref_trim was missed at tt
    and ff. The trim program aims at a supply current that it derives from the design's ratio of 6.5 uA of
    supply per uA of I_REF, and a lower ratio makes it raise I_REF until the old supply current is reached.
