@@ -21,7 +21,8 @@ rsignal signal vin 1k
 * time-step breakpoints every 20 ns for 620 ns after the middle of each clk edge
 * A non-overlap ramp of clkgen otherwise lets one time step span the whole gate chain, and the kit's PSP, which
 * has no Newton limiting, then diverges. The corners sit 2.5 ns off the clk corners, because breakpoints that
-* coincide with them do not help. The window holds 1.4 times the chain that the ss delay tables give (sclp/breakpoints.py).
+* coincide with them do not help. The window holds 1.4 times the chain that the ss delay tables give
+* (sclp/breakpoints.py).
 vbreak0 break0 0 pulse(0 1 12502.5n 20n 20n 20n 12.5u)
 rbreak0 break0 0 1meg
 vbreak1 break1 0 pulse(0 1 12582.5n 20n 20n 20n 12.5u)

@@ -47,8 +47,8 @@ The OTAs are judged by ota_loop (pm_int1 and pm_int2 in both phases) and the ref
 through ota_loop, whose loops close through the gates held on in each phase, and through a filter_stop run at
 12 and 19 kHz at each new crossing, which is the shortest bench that switches them.
 
-The clock generator is judged by bench/clkgen_timing.sp against four rows of bench/crossings.toml, which are
-the plan's budgets and the breakpoint windows of the filter benches.
+The clock generator is judged by bench/clkgen_timing.sp against four rows of bench/crossings.toml, which hold
+the non-overlap budgets of the design and the breakpoint windows of the filter benches.
 
 .. list-table::
    :header-rows: 1
