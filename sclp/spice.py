@@ -48,7 +48,7 @@ def simulate(deck, folder, name, kit_init=True):
         osdi = kit_root() / "libs.tech/ngspice/osdi/psp103.osdi"
         (folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nset num_threads=1\nosdi '{osdi}'\n")
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line.strip() for line in log.splitlines()
