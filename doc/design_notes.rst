@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Failures met while designing, with their cause and fix. Figures are from schematic runs at the corner named.
+Failures met while designing, with their cause and fix. Figures are from schematic runs at the corner named, except in
+the section on the layout of sc_core, whose figures are from the extracted array.
 
 OTA
 ---

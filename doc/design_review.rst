@@ -21,9 +21,8 @@ later added the cases S1 to S3.
      - breaks atten
      - C7's top plate is on vin in phase 1 and floats in phase 2. The benches read the converter's 2 pF
        capacitor after the rising clk edge.
-     - filter_1k at tt, ss_cold and ff_hot. filter_stop at ff_hot (12, 14, 16 and 19 kHz), tt (19 kHz) and ss_cold
-       (14 kHz). The filter_stop runs at tt (12, 14 and 16 kHz) and ss_cold (12, 16 and 19 kHz) stopped, so R1 is
-       not covered there.
+     - filter_1k at tt, ss_cold and ff_hot, and filter_stop at 12, 14, 16 and 19 kHz at each of them, all
+       finished in the full ``signoff run`` of signoff/sc_lowpass.toml on the extracted array (least attenuation 30.22 dB)
    * - R2
      - With the switches held, vg1 and vg2 see only capacitors, so the AC margin and .noise describe an
        amplifier in triode.
@@ -36,8 +35,8 @@ later added the cases S1 to S3.
      - costs margin
      - Attenuation budget of 0.8 dB for the OTA and 0.5 dB for coupling. OTA unity-gain frequency of at least
        0.35 MHz at every corner.
-     - filter_stop at ff_hot (12, 14, 16 and 19 kHz), tt (19 kHz) and ss_cold (14 kHz). The other six runs
-       stopped, so R3 is not covered at tt (12, 14 and 16 kHz) or ss_cold (12, 16 and 19 kHz).
+     - filter_stop at 12, 14, 16 and 19 kHz at tt, ss_cold and ff_hot, all twelve finished in the full ``signoff run`` of signoff/sc_lowpass.toml on the extracted array; pm_int2 in
+       the same run
    * - R4
      - Both beta-multiplier branches carry the core current, so the supply budget was 1 uA short.
      - loses the stretch
@@ -62,14 +61,14 @@ later added the cases S1 to S3.
      - The stretch attenuation of 30 dB needs losses under 0.45 dB.
      - stretch only
      - Counts maximize the ideal attenuation (30.45 dB).
-     - atten_stretch, printed for the six filter_stop runs that finished (see R1)
+     - atten_stretch, printed from all twelve filter_stop runs (30.22 dB least, met)
    * - R9
      - VTN plus abs(VTP) is 1.08 V at L = 0.13 um in the slow corner, so mid-swing gates barely conduct.
      - can break atten at ss_cold
      - Gates at L = 0.5 um, at worst 15 kOhm over 0.2 to 0.7 V at ss -20 C 1.08 V, and the C7 gate scaled by
        C7/C6 so both input samples have one time constant.
-     - filter_stop at ss_cold at 14 kHz alone. The runs at 12, 16 and 19 kHz stopped, so R9 is not covered
-       in full.
+     - filter_stop at ss_cold at 12, 14, 16 and 19 kHz (30.31 dB least) and filter_1k at ss_cold, all finished
+       in the full ``signoff run`` of signoff/sc_lowpass.toml on the extracted array
    * - R10
      - A start-up that needs the supply ramp passes a bench that only ramps vdd.
      - breaks startup
@@ -81,7 +80,7 @@ later added the cases S1 to S3.
      - breaks gain and THD in the chip
      - p2 and p2b are pins of the macro. The benches' converter samples only while p2 is high and is reset by
        its own timing in mid phase 1.
-     - filter_1k at tt, ss_cold and ff_hot, and the six filter_stop runs that finished (see R1)
+     - filter_1k at tt, ss_cold and ff_hot and the twelve filter_stop runs, all finished in the full ``signoff run`` of signoff/sc_lowpass.toml on the extracted array
    * - S2
      - With the filter held in one phase, OTA1's flicker noise never reaches vout, although the clocked filter
        carries it with a gain of (C6 + C3)/C3.
@@ -100,9 +99,10 @@ First cut and layout plan
 -------------------------
 
 The first cut at transistor level was read with its benches, measurement code and tests, and each finding was
-checked with a run at one corner. Runs named below are ``signoff sim`` runs on the schematic netlists with
-estimated wire loads, made on this machine after the fix. The layout section of the plan was read by itself,
-and its cases L1 to L3 are covered by runs on the drawn array. L4 goes with T1.
+checked with a run at one corner. Runs named below for T2 to T5 are ``signoff sim`` runs on the schematic
+netlists with estimated wire loads, made on this machine after the fix. The layout section of the plan was read
+by itself, and its cases L1 to L3 are covered by runs on the drawn array. T1 and L4 are covered by the full
+``signoff run`` of signoff/sc_lowpass.toml on the extracted array, made on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +113,17 @@ and its cases L1 to L3 are covered by runs on the drawn array. L4 goes with T1.
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - Long runs stopped with "timestep too small" at agnd in 9 of 20 cases. After a clk edge the slow
+       non-overlap ramp let the step grow to 35 to 110 ns, eight clkgen nodes switched inside one step, the PSP
+       iterates overshot to volts of the wrong sign and reached NaN, and ngspice retried from the failed iterate.
+     - hides atten and mismatch at every corner
+     - The filter benches (bench/filter_pins.spice) place a breakpoint every 20 ns from the middle of each clk
+       edge to 620 ns after it, from eight pulse sources that each drive only a resistor, with their corners
+       2.5 ns off the clk corners. The solver options are gear alone; the node shunt and the loose abstol and
+       chgtol were dropped. The cause and fix are in the design notes (Time step too small at agnd).
+     - Every filter_1k run (tt, ss_cold, ff_hot and 8 mismatch samples at tt) and all 12 filter_stop runs finished in the full
+       ``signoff run``, and signoff/pending holds no row for a stopped run. ``make filter`` at tt exits 0.
    * - T2
      - The trim program picks a code from garbled tester readings. Code 15 read as 9.9E+37 or inf gives code 0,
        readings in mA give code 15, and a second code-8 row gives code 9, all with exit 0.
@@ -178,6 +189,17 @@ and its cases L1 to L3 are covered by runs on the drawn array. L4 goes with T1.
      - Via4 on a Metal5 tab that reaches 1.10 um past the MIM, so it keeps 0.86 um from every MIM.
      - make rules (layout/rules.py, nearest Via4 0.860 um from a MIM on the drawn array);
        tests/test_layout_rules.py with a Via4 at 0.81 and 0.805 um and one on a MIM
+   * - L4
+     - Breakpoint windows sized at tt miss the slow corner and hide CPU. The gate chain ends 100 ns (ff_hot) to
+       500 ns (ss_cold) after the edge, and each breakpoint restarts the integration at first order.
+     - can bring the stops back at ss_cold; costs CI time
+     - The windows reach 620 ns after each clk edge, 1.5 times the longest chain of the ss delay tables (410 ns,
+       clk falling to p2 rising with the capacitors at wcs). The post (sclp/breakpoints.py) fails a run whose p1
+       or p2 edge comes more than 600 ns after its clk edge. The README's CPU times are those of the runs with
+       the breakpoints.
+     - tests/test_breakpoints.py (a late edge fails, the window covers the ss chain from build/tables); the
+       filter runs at ss_cold in the full ``signoff run``, whose latest edge was 364 ns in the schematic runs;
+       CPU times in the README
    * - L3
      - Couplings that are never switched were lumped into C1 to C7. 10 fF from vin to vg2 lumped into C7
        predicts -0.41 dB, while the two-phase answer is +0.05 dB, and gates held in one phase never see the

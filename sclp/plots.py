@@ -34,11 +34,12 @@ def response_plot(out, run):
     for corner, points in sorted(stop_points(run).items()):
         points.sort()
         axis.plot([f / 1e3 for f, _ in points], [reference - a for _, a in points], "o",
-                  label=f"transistors, {corner} (schematic)")
+                  label=f"transistors, {corner}, sc_core extracted")
     axis.axhline(reference - 28, color="grey", linestyle=":", label="28 dB below the 1 kHz gain")
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("gain (dB)")
     axis.set_ylim(-70, 5)
+    axis.set_title("signoff run signoff/sc_lowpass.toml", fontsize=8)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
@@ -52,6 +53,7 @@ def samples_plot(out, data):
     axis.plot(rising * 1e3, output, ".", label="converter samples of vout")
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("voltage (V)")
+    axis.set_title("filter_1k at tt, signoff run signoff/sc_lowpass.toml, sc_core extracted", fontsize=8)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()

@@ -54,50 +54,63 @@ The converter must sample vout only while p2 is high, because C7's top plate ope
 Results
 -------
 
-The table comes from `signoff run signoff/sc_lowpass.toml` on the schematic netlists with estimated wire
-loads (no layout is extracted yet), run on this machine on 2026-12-24. The trim rows use the code that the trim
-program picked at each corner. The filter benches run at the reset code 1000.
+The table comes from `signoff run signoff/sc_lowpass.toml -j 8`, run on this machine on 2026-12-24 with sc_core
+extracted from its drawn layout (capacitances, `parasitics = "c"`) and the other blocks as schematics. The trim
+rows use the code that the trim program picked at each corner. The filter benches run at the reset code 1000.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_tt: 1 kHz gain minus ideal, tt | within 0.3 dB | +0.005 dB | met |
-| gain_1k: the same, every corner | within 0.3 dB | +0.003 to +0.008 dB | met on the schematic; the extracted array is not drawn yet |
-| gain_1k_mismatch: 8 fixed-seed samples | within 0.3 dB | +0.003 to +0.010 dB at tt, +0.001 to +0.014 dB with the same seeds at ss_cold and ff_hot (signoff sim) | met |
-| atten: 12, 14, 16, 19 kHz, every corner | at least 28 dB | 30.34 dB least (ff_hot, 19 kHz), all 12 runs (signoff sim) | met |
-| atten_stretch | at least 30 dB | 30.34 dB least, same runs | stretch, met |
-| supply: tt, 1.2 V, 27 C, after trim | 1 to 20 uA | 10.17 uA (code 8) | met |
-| supply_stretch | at most 10 uA | 10.17 uA | stretch, missed |
-| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 0.986 (ss, code 12), 0.990 uA (ff, code 4), from `signoff sim` of trim at each corner after the ratio was taken from the schematic | met |
-| thd: 1 kHz, 250 mV peak, tt | at most -55 dBc | -93.7 dBc | met |
-| noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 106.7 uV (OTA1 76.5, OTA2 62.1, kT/C 41.1), from `signoff sim` of noise with each phase folded on its own crossover | met |
-| pm_int1: both phases, every corner | at least 55 deg | 82.7 to 92.2 deg | met |
-| pm_int2: both phases, every corner | at least 55 deg | 76.4 to 94.1 deg | met |
+| function_tt: 1 kHz gain minus ideal, tt | within 0.3 dB | +0.007 dB | met |
+| gain_1k: the same, every corner | within 0.3 dB | +0.003 to +0.011 dB | met |
+| gain_1k_mismatch: 8 fixed-seed samples, tt | within 0.3 dB | +0.000 to +0.006 dB | met |
+| atten: 12, 14, 16, 19 kHz, every corner | at least 28 dB | 30.22 dB least (ff_hot, 19 kHz), all 12 runs finished | met |
+| atten_stretch | at least 30 dB | 30.22 dB least, same runs | stretch, met |
+| supply: tt, 1.2 V, 27 C, after trim | 1 to 20 uA | 10.18 uA (code 8) | met |
+| supply_stretch | at most 10 uA | 10.18 uA | stretch, missed (in signoff/pending) |
+| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 0.986 (ss, code 12), 0.990 uA (ff, code 4); ratio_idd_iref 6.46, 6.46 and 6.43 | met |
+| thd: 1 kHz, 250 mV peak, tt | at most -55 dBc | -98.5 dBc | met |
+| noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 105.2 uV, each phase folded on its own crossover | met |
+| pm_int1: both phases, every corner | at least 55 deg | 82.3 to 91.4 deg | met |
+| pm_int2: both phases, every corner | at least 55 deg | 75.8 to 91.1 deg | met |
 | startup: vdd or en ramp, 1 us and 1 ms | at least 0.5 uA | 0.72 to 1.32 uA | met |
 | model_gain, ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | | not built | pending |
 
+Attenuation of each run (dB), from the same run:
+
+| Corner | 12 kHz | 14 kHz | 16 kHz | 19 kHz |
+|---|---|---|---|---|
+| tt | 30.56 | 54.76 | 34.30 | 30.29 |
+| ss_cold | 30.55 | 55.43 | 34.32 | 30.31 |
+| ff_hot | 30.65 | 53.68 | 34.18 | 30.22 |
+
 The planted fault (the Miller capacitor drawn at a tenth of its length) fails pm_int2, as it must. The verdict of
-the run was SIGNOFF OPEN once the rows above were listed in signoff/pending.
+the run was SIGNOFF OPEN, with only the rows of the model and the control logic open, as listed in
+signoff/pending.
 
-The figures of the two plots come from the same run: `doc/response.png` (the ideal response of the counts with
-the stopband points of the runs that finished) and `doc/samples_1k.png` (vin and the converter's samples at tt),
-both made by `python3 -m sclp.plots` from the run's folder.
+`signoff run signoff/sc_core.toml` judges the drawn array by itself: the kit's DRC and signoff's LVS pass, and
+core_atten, the least attenuation that the two-phase charge equations give over the extracted capacitance
+matrix of each phase minus that of the counts, is -0.139 to -0.226 dB over tt, ss_cold and ff_hot against at
+least -0.3 dB, with the 1 kHz gain moved by +0.003 to +0.005 dB. Its planted layout slip (a dropped TopVia2)
+fails LVS. The verdict was SIGNOFF PASS.
 
-Figures that no row judges yet are listed in `signoff/pending`, which CI prints.
+The figures of the two plots come from a run of signoff/sc_lowpass.toml made like the one above: `doc/response.png` (the ideal response of the
+counts with the stopband points of the runs) and `doc/samples_1k.png` (vin and the converter's samples at tt),
+both made by `python3 -m sclp.plots` from the run's folder. `doc/sc_core_layout.png` is drawn from the GDS by
+`python3 -m layout.picture`.
 
-Bench run times: each run is single-threaded. With the breakpoint windows, filter_1k took 124 to 150 s of
-CPU in each of its 27 runs at tt, ss_cold and ff_hot, and filter_stop 126 to 155 s of wall time in its 12 runs
-(118 to 130 s of CPU at the crossings), both from `signoff sim` with five runs at a time on 8 cores. The
-breakpoints and the default charge tolerance take 2.6 times the iterations of the earlier bench (Design
-notes, Time step too small at agnd). Timed by wall clock in the same way, trim took 51 to 59 s (five macro
-transients, which share the breakpoints), ota_loop 1 to 13 s, noise 3 s and bias_startup 2 to 4 s. The whole
-signoff run has not been timed again since the breakpoints were added. Before them it took about 6 minutes
-on 8 cores, and `.ci/run` on a fresh clone with an empty HOME about 10 minutes in all.
+Figures that no row judges yet, and rows not built yet, are listed in `signoff/pending`, which CI prints.
+
+Bench run times: each run is single-threaded. On the extracted array each filter_1k and filter_stop run took
+120 to 151 s of CPU, with the breakpoint windows after each clk edge counted (145,000 to 166,000 Newton
+iterations a run). The whole run of signoff/sc_lowpass.toml took 7.5 minutes of wall time and 55 minutes of CPU
+on 8 cores. Earlier schematic runs timed by wall clock gave trim 51 to 59 s (five macro transients, which share
+the breakpoints), ota_loop 1 to 13 s, noise 3 s and bias_startup 2 to 4 s.
 
 Tools
 -----
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
-`signoff`, the sign-off command installed on this machine. signoff is the project's sign-off: its last line is
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in
+requirements.txt (NumPy, pytest, gdstk, KLayout's Python module and Matplotlib for the plots), and `signoff`, the sign-off command installed on this machine. signoff is the project's sign-off: its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -105,8 +118,17 @@ Two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make filter` | installs the Python packages, runs the whole filter at tt and prints its figures |
-| `make test` | the test command: builds the sizing tables, checks the generated capacitors, runs pytest, then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make filter` | installs the Python packages, draws sc_core, runs the whole filter at tt and prints its figures |
+| `make test` | the test command: builds the sizing tables, checks the generated capacitors, runs pytest, draws sc_core and measures the project's own layout rules, then `signoff run` on every configuration in signoff/, and prints the pending list |
+
+Parts of it run alone:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws build/layout/sc_core.gds with layout/sc_core.py from the counts table |
+| `make rules` | measures MIM.i, LU.b and the wide-metal spacings on the drawn array (layout/rules.py), which the kit's KLayout deck does not check |
+| `make held` | regenerates bench/held_top.spice from the top level (`make check-held` compares them) |
+| `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges; run once by hand and never by CI, results in doc/crossings.rst |
 
 Four design benches that no row judges run at one corner through `signoff sim`, at tt unless `CORNER` is
 given (for example `make ota-ac CORNER=ss_cold`), each into build/ under its own name:
