@@ -93,7 +93,7 @@ matrix of each phase minus that of the counts, is -0.139 to -0.226 dB over tt, s
 least -0.3 dB, with the 1 kHz gain moved by +0.003 to +0.005 dB. Its planted layout slip (a dropped TopVia2)
 fails LVS. The verdict was SIGNOFF PASS.
 
-The figures of the two plots come from a run of signoff/sc_lowpass.toml made like the one above: `doc/response.png` (the ideal response of the
+The figures of the two plots come from the run of signoff/sc_lowpass.toml that `.ci/run` made on a fresh clone on the same day, with the same figures: `doc/response.png` (the ideal response of the
 counts with the stopband points of the runs) and `doc/samples_1k.png` (vin and the converter's samples at tt),
 both made by `python3 -m sclp.plots` from the run's folder. `doc/sc_core_layout.png` is drawn from the GDS by
 `python3 -m layout.picture`.
@@ -103,7 +103,8 @@ Figures that no row judges yet, and rows not built yet, are listed in `signoff/p
 Bench run times: each run is single-threaded. On the extracted array each filter_1k and filter_stop run took
 120 to 151 s of CPU, with the breakpoint windows after each clk edge counted (145,000 to 166,000 Newton
 iterations a run). The whole run of signoff/sc_lowpass.toml took 7.5 minutes of wall time and 55 minutes of CPU
-on 8 cores. Earlier schematic runs timed by wall clock gave trim 51 to 59 s (five macro transients, which share
+on 8 cores, and `.ci/run` on a fresh clone with an empty HOME took 9 minutes 46 seconds of wall time
+(66 minutes of CPU), with the same figures. Earlier schematic runs timed by wall clock gave trim 51 to 59 s (five macro transients, which share
 the breakpoints), ota_loop 1 to 13 s, noise 3 s and bias_startup 2 to 4 s.
 
 Tools
