@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/sc_lowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps tables core check-core unit layout rules signoff test filter crossings clean
+.PHONY: deps tables core check-core unit layout rules signoff test filter crossings spread clean
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -69,6 +69,10 @@ crossings: deps layout
 	done; \
 	for corner in $(CROSSINGS); do echo "$$corner"; cat build/crossings/$$corner/spec/table.md; done; \
 	exit $$status
+
+# reference current at 27 C before and after trim, corners and mismatch samples, run by hand and never by CI
+spread: deps
+	signoff sim bench/spread.toml bias_trim trim --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/spread
 
 clean:
 	rm -rf build

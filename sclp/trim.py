@@ -18,8 +18,8 @@ TARGET_UA = 1.0
 # counts give 6.5: each ota mirrors its bias diode into a 0.5 uA tail, a 2.5 uA second stage and a 0.25 uA
 # cascode bias, and each trim mirror's dump cascode gives one unit back per step. The schematic gives less: the
 # rise in supply current from code 0 to 15 over the rise in I_REF, read by the trim bench, is 6.46 (tt), 6.46 (ss)
-# and 6.43 (ff). RATIO is the mean of the three, and the trim bench fails when its own figure strays from it by
-# more than RATIO_TOLERANCE.
+# and 6.43 (ff). RATIO is the mean of the three, and the trim bench fails when the design's own figure (no mismatch)
+# strays from it by more than RATIO_TOLERANCE.
 RATIO = 6.45
 RATIO_TOLERANCE = 0.01
 # The 27 base units are worth 27.8 steps, not 27: the cascode's source falls by 17 mV from code 0 to 15, and

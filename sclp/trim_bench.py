@@ -5,6 +5,10 @@ import sys
 from . import macro, measure, trim
 
 
+def mismatch(header):
+    return "_mismatch" in header.read_text()
+
+
 def main():
     try:
         header, netlist, folder = macro.signoff_files()
@@ -17,7 +21,8 @@ def main():
         code, readings, target = trim.choose(read)
         ratio = (currents[15][0] - currents[0][0]) / (currents[15][1] - currents[0][1])
         print(f"ratio_idd_iref = {ratio:.4f}")
-        if abs(ratio / trim.RATIO - 1) > trim.RATIO_TOLERANCE:
+        # a mismatch sample has a ratio of its own, up to 1.3 % off, and is judged by its trimmed I_REF alone
+        if not mismatch(header) and abs(ratio / trim.RATIO - 1) > trim.RATIO_TOLERANCE:
             raise trim.TrimError(f"the macro's supply rises by {ratio:.3f} uA per uA of I_REF, and the program "
                                  f"assumes {trim.RATIO}: the ratio must follow the design")
     except (macro.SimulationError, measure.MeasurementError, trim.TrimError) as error:

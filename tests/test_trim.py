@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sclp import trim
+from sclp import trim, trim_bench
 
 # the macro's supply current and I_REF in uA at the codes that the trim bench read, schematic, 27 C, 1.2 V
 # (signoff sim signoff/sc_lowpass.toml trim --corner tt, ss_cold and ff_hot)
@@ -197,3 +197,12 @@ def test_missing_csv_and_missing_code_fail(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         trim.main()
     assert "no reading at code 15" in str(stop.value)
+
+
+def test_only_mismatch_headers_skip_the_ratio_check(tmp_path):
+    nominal = tmp_path / "nominal.spice"
+    nominal.write_text(".lib models/cornerMOSlv.lib mos_tt\n")
+    sample = tmp_path / "sample.spice"
+    sample.write_text(".lib models/cornerMOSlv.lib mos_tt_mismatch\n")
+    assert not trim_bench.mismatch(nominal)
+    assert trim_bench.mismatch(sample)
