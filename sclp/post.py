@@ -22,15 +22,20 @@ def converter_samples(path, settle=SETTLE_S):
         raise measure.MeasurementError(f"{path}: clk does not toggle")
     rising = measure.crossings(time, waves["clk"], level, rising=True)
     falling = measure.crossings(time, waves["clk"], level, rising=False)
-    rising = rising[rising > settle]
-    falling = falling[(falling > settle) & (falling < rising[-1] - 2 * HOLD_READ_S)] if len(rising) else falling[:0]
-    if len(falling) < 8:
-        raise measure.MeasurementError(f"{path}: only {len(falling)} clock periods after {settle:g} s")
-    # each output read ends the phase 2 that follows a vin sample
-    rising = np.array([rising[rising > edge][0] for edge in falling])
+    falling, rising = paired_edges(falling, rising, settle, 2 * HOLD_READ_S, path)
     vin = measure.sample(time, waves["vin"], falling)
     out = measure.sample(time, waves["conv"], rising + HOLD_READ_S)
     return falling, vin, rising, out
+
+
+def paired_edges(falling, rising, settle=SETTLE_S, guard=0.0, source="samples"):
+    """Falling edges after settle, each with the rising edge that ends the phase 2 after it."""
+    rising = rising[rising > settle]
+    falling = falling[(falling > settle) & (falling < rising[-1] - guard)] if len(rising) else falling[:0]
+    if len(falling) < 8:
+        raise measure.MeasurementError(f"{source}: only {len(falling)} clock periods after {settle:g} s")
+    rising = np.array([rising[rising > edge][0] for edge in falling])
+    return falling, rising
 
 
 def clock_rate(instants):
@@ -38,7 +43,11 @@ def clock_rate(instants):
 
 
 def gain_error(path, frequency=1e3):
-    vin_t, vin, out_t, out = converter_samples(path)
+    return sine_gain(*converter_samples(path), frequency)
+
+
+def sine_gain(vin_t, vin, out_t, out, frequency=1e3):
+    """Gain of the sine fits of the output and input samples, its error against the counts' ideal, and THD."""
     input_amplitude, _, _ = measure.tone_fit(vin_t, vin, [frequency])
     output_amplitude, _, _ = measure.tone_fit(out_t, out, [frequency])
     gain = 20 * np.log10(output_amplitude[0] / input_amplitude[0])
@@ -48,7 +57,10 @@ def gain_error(path, frequency=1e3):
 
 
 def attenuation(path, stop_hz, pass_hz=1e3):
-    vin_t, vin, out_t, out = converter_samples(path)
+    return two_tone_attenuation(*converter_samples(path), stop_hz, pass_hz)
+
+
+def two_tone_attenuation(vin_t, vin, out_t, out, stop_hz, pass_hz=1e3):
     input_amplitude, _, _ = measure.tone_fit(vin_t, vin, [pass_hz, stop_hz])
     output_amplitude, _, _ = measure.tone_fit(out_t, out, [pass_hz, stop_hz])
     gains = 20 * np.log10(output_amplitude / input_amplitude)
