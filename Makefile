@@ -19,7 +19,7 @@ core:
 check-core:
 	$(PYTHON) -m sclp.capacitors --check
 
-.PHONY: held check-held ota-ac ota-noise clkgen-timing c7-charge
+.PHONY: held check-held ota-ac ota-noise clkgen-timing c7-charge ctrl
 CORNER ?= tt
 
 # top level of the loop and noise benches, with its loop breaks
@@ -36,6 +36,10 @@ ota-ac ota-noise clkgen-timing:
 c7-charge:
 	signoff sim $(CONFIG) c7_charge --corner $(CORNER) --at vsig=0.2,0.25,0.3,0.35,0.4,0.45,0.5,0.55,0.6,0.65,0.7 \
 		-j 2 --out build/c7_charge
+
+# the control logic's reset test, bench and OpenROAD flow
+ctrl:
+	signoff sim $(CONFIG) ctrl_reset ctrl_bench ctrl_flow --corner tt -j 1 --out build/ctrl
 
 unit:
 	$(PYTHON) -m pytest -q tests

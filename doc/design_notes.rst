@@ -194,3 +194,22 @@ Supply stretch of 10 uA
    supply per uA of I_REF, and a lower ratio makes it raise I_REF until the old supply current is reached.
    The change was reverted. A saving in the OTAs can only reach the stretch together with a matching ratio in
    the trim program.
+
+Control logic
+-------------
+
+Trim sample at the edge of the hold
+   Loading trim_d straight into the trim register one edge after the synchronised strobe rises samples it two to
+   three clk periods after the host raised trim_we. Worked through by hand, that leaves no margin against the
+   host's three-period hold, and a first synchroniser stage that resolves a cycle late takes the sample past it.
+   trim_d is now sampled on the edge at which the synchronised strobe rises, one to two periods after the strobe,
+   and loaded on the next edge.
+
+Unknown outputs reported on known values
+   The first clean fault check of signoff gave ctrl_bench 248 failures, each reading en, trim and ready as 0,
+   1000 and 0. Icarus 13 returns 1 for $isunknown of a concatenation, although it is right on a single vector.
+   The bench tests the parity of the concatenation against x instead.
+
+Bench that never ended
+   With the planted four-bit settle counter, ready never rose, and the bench waited on it for ever. Every wait
+   for ready now counts at most 128 clk cycles and records a failure when it runs out.

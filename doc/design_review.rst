@@ -91,9 +91,9 @@ later added the cases S1 to S3.
    * - S3
      - Trim writes from a host on another clock have no synchroniser and can be lost.
      - breaks trim in the chip
-     - The control logic must synchronise trim_we and capture trim_d on its synchronised edge, with both held
-       for three clk periods. The logic is not built yet.
-     - listed in signoff/pending
+     - sc_ctrl synchronises trim_we in two stages and samples trim_d on the edge at which the synchronised
+       strobe rises, with both held by the host for three clk periods.
+     - ctrl_bench, with held and short strobes from an unrelated host clock
 
 First cut and layout plan
 -------------------------

@@ -36,9 +36,9 @@ module sc_ctrl (
     if (!reset_n) write_sync <= '0;
     else          write_sync <= {write_sync[1:0], trim_we};
 
-  // trim_d is taken on the edge where the synchronised strobe rises, one to two periods after the host
-  // raised it, and loaded a cycle later. A late-resolving first stage still leaves a period of the host's
-  // three-period hold.
+  // trim_d is sampled on every edge. The sample of the edge on which the synchronised strobe rises, one to
+  // two periods after the host raised trim_we, is loaded on the next, so a first stage that resolves a cycle
+  // late still leaves a period of the host's three-period hold.
   always_ff @(posedge clk)
     trim_sample <= trim_d;
 

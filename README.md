@@ -73,7 +73,7 @@ rows use the code that the trim program picked at each corner. The filter benche
 | pm_int1: both phases, every corner | at least 55 deg | 82.3 to 91.4 deg | met |
 | pm_int2: both phases, every corner | at least 55 deg | 75.8 to 91.1 deg | met |
 | startup: vdd or en ramp, 1 us and 1 ms | at least 0.5 uA | 0.72 to 1.32 uA | met |
-| model_gain, ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | | not built | pending |
+| model_gain | | not built | pending |
 
 Attenuation of each run (dB), from the same run:
 
@@ -82,6 +82,8 @@ Attenuation of each run (dB), from the same run:
 | tt | 30.56 | 54.76 | 34.30 | 30.29 |
 | ss_cold | 30.55 | 55.43 | 34.32 | 30.31 |
 | ff_hot | 30.65 | 53.68 | 34.18 | 30.22 |
+
+The rows of the control logic were run later, and their results are given under Control logic.
 
 The planted fault (the Miller capacitor drawn at a tenth of its length) fails pm_int2, as it must. The verdict of
 the run was SIGNOFF OPEN, with only the rows of the model and the control logic open, as listed in
@@ -110,7 +112,8 @@ Tools
 -----
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in
-requirements.txt (NumPy, pytest, gdstk, KLayout's Python module and Matplotlib for the plots), and `signoff`, the sign-off command installed on this machine. signoff is the project's sign-off: its last line is
+requirements.txt (NumPy, pytest, gdstk, KLayout's Python module and Matplotlib for the plots), and `signoff`, the sign-off command installed on this machine. The control logic needs Icarus Verilog 13, Yosys
+with its built-in read_slang, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME`. signoff is the project's sign-off: its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -128,6 +131,7 @@ Parts of it run alone:
 | `make layout` | draws build/layout/sc_core.gds with layout/sc_core.py from the counts table |
 | `make rules` | measures MIM.i, LU.b and the wide-metal spacings on the drawn array (layout/rules.py), which the kit's KLayout deck does not check |
 | `make held` | regenerates bench/held_top.spice from the top level (`make check-held` compares them) |
+| `make ctrl` | the control logic's three benches (ctrl_reset, ctrl_bench, ctrl_flow) through `signoff sim`, into build/ctrl |
 | `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges; run once by hand and never by CI, results in doc/crossings.rst |
 
 Four design benches that no row judges run at one corner through `signoff sim`, at tt unless `CORNER` is
@@ -147,6 +151,78 @@ as the filter benches use it. A unit test fails when the generated file and the 
 
 `make tables` alone writes the gm/ID tables (`sclp/gmid.py`) and the clock generator's delay tables
 (`sclp/delay_tables.py`) into build/tables. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+
+Control logic
+-------------
+
+sc_ctrl (rtl/sc_ctrl.sv) is the macro's control logic, written in SystemVerilog and clocked by the macro's 40 kHz
+clk. It drives the macro's en and trim pins from the requests of a host that runs on another clock.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | the macro's 40 kHz clock |
+| rst_n | input | reset, active low, asserted at once and released on clk through two stages |
+| en_req | input | enable request, from the host's clock domain |
+| trim_we | input | trim write strobe, from the host's clock domain |
+| trim_d[3:0] | input | code to write, trim_d[3] is the MSB |
+| en | output | the macro's en, which follows en_req through a two-stage synchroniser and one more register |
+| trim[3:0] | output | the trim register, to trim3 to trim0; 1000 after reset |
+| ready | output | high from 64 clk cycles after en rises until en falls |
+
+en follows en_req on the third rising clk edge. A write starts at the rising edge of trim_we, which passes a
+two-stage synchroniser of its own. trim_d is sampled on the clk edge at which the synchronised strobe rises, one
+to two periods after the host raised trim_we, and the trim register loads the sample on the next edge. The host
+must hold trim_we and trim_d for at least three clk periods (75 us), so the sample lies a whole period inside the
+hold even when the first synchroniser stage resolves a cycle late. A shorter strobe can be lost, but while trim_d
+is held it stores either the new code or none. The trim register changes only on a write, with en high or low.
+
+Three benches judge the logic. Each runs once, with no corner, and its row sits at tt.
+
+| Bench | Command | What it checks |
+|---|---|---|
+| ctrl_reset | Icarus (`iverilog -g2012`) on bench/ctrl_reset.sv | every output bit known from the assertion of reset on, with unknown inputs and no clock, with the clock running in reset, after the release, through an enable and a write, and through a reset while running; prints unknown_outputs |
+| ctrl_bench | bench/ctrl_bench.sh | sc_ctrl driving en and trim of the real-number model with its nominal parameters (`python3 -m sclp.model_params --nominal`), writes from a host clock, ready and the filter's response; prints failures and each failure |
+| ctrl_flow | `python3 -m sclp.ctrl_flow` | sc_ctrl through the kit's stock OpenROAD flow and timed at the slow and fast libraries; prints setup_slack_ns, hold_slack_ns and route_violations |
+
+The host of ctrl_bench runs at 3.48 MHz (287.3 ns, first edge at 113.7 ns), and each of its five lines arrives
+with its own delay of up to 5 ns. It makes 40 writes of random codes, each different from the stored one. Half of
+the strobes are held for three to four clk periods, the others for one host period to just under three clk
+periods. trim_d is held for at least three clk periods in both cases and then replaced by other values. A held
+write must store exactly its code and a short one either its code or none, trim must take no other value and
+move at no other time, and the short strobes must reach both outcomes. ready must rise exactly 64 clk cycles after
+en and fall with it, also after a drop of en_req of 11.5 us across one clk edge, which must reach en, and en
+must follow en_req within three clk edges. Each time ready rises, 320 samples of vout read 2.5 us before the rising clk edge (in phase 2)
+are fitted with the 1 kHz input of 200 mV peak. The gain must lie within 0.1 dB of the ideal sampled response of
+the counts table (-0.851 dB), the offset within 5 mV of agnd and the residual under 1 % of the input, and vout
+must sit at agnd while en is low. The fit is first checked on a synthetic sine of known amplitude, phase and
+offset. All waits are counted in clock cycles, so a design whose ready never rises still ends the run.
+
+ctrl_flow runs OpenROAD-flow-scripts with flow/sc_ctrl/config.mk from synthesis (Yosys, read_slang) to the final
+database, in the bench's run folder or, by hand, in build/ctrl_flow, and never writes into `$FLOW_HOME`. The flow
+repairs timing at the slow and fast libraries with a hold margin of 0.1 ns. It uses tracks on the cell grid, a
+routing-layer adjustment of 0.3 and fill cells without decaps. The script then times the routed block in one
+OpenROAD session for each library corner, slow (1.08 V, 125 C) with the extracted RC scaled by 1.11 and fast
+(1.32 V, -40 C) with 0.89, with propagated clocks and the SDC's 5 % derates on cells and nets, early and late. The
+SDC (flow/sc_ctrl/sc_ctrl.sdc) bounds the host's inputs and rst_n to 5 ns from their pins and gives them no hold
+check, because each meets a synchroniser, and bounds the outputs to 10 ns after clk. route_violations counts the
+detailed router's DRC errors and antenna violations. The script fails when a step of the flow fails, when
+check_setup reports anything, or when a figure cannot be read, and tests/test_ctrl_flow.py tests its readers. The
+flow's `make lvs` fails as installed and is not run, and no KLayout DRC or LVS of the block's GDS is made.
+
+These results come from `make ctrl` (`signoff sim` of the three benches), run on this machine on 2026-12-24.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| ctrl_bench: failed checks | 0 | 0 (21 short strobes, 15 stored and 6 lost; gain -0.8508 dB at codes 1101 and 1010) | met |
+| ctrl_reset: outputs unknown after reset | 0 | 0 | met |
+| ctrl_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.638 ns (slow), 4.854 ns (fast), both on the 5 ns input bound | met |
+| ctrl_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.305 ns (slow), 0.1005 ns (fast) | met |
+| ctrl_route: routing violations | 0 | 0 | met |
+
+The block has 23 flip-flops and 1,506 um2 of cells after synthesis, on a die of 11,204 um2. The flow took 60 to
+80 s of wall time on one thread, and ctrl_bench about 10 s. The planted logic fault,
+tests/faults/settle_counter_width.patch, declares the settle counter four bits wide, so ready never rises.
+ctrl_bench catches it with 8 failures.
 
 Trim procedure
 --------------
