@@ -247,6 +247,9 @@ module sc_lowpass_model (
     end
   end
 
+  // a bench that drives vin in the time step of the last advance has set the value at its start
+  always @(vin) if (loaded && $realtime == time_last) vin_last = vin - agnd;
+
   initial begin
     wait (loaded);
     forever begin

@@ -11,7 +11,7 @@ module sc_lowpass_model_tb;
   logic [3:0] trim = 4'd8;
   real vin, vout;
   real agnd = 0.45;
-  real frequency[0:1], amplitude[0:1];
+  real frequency[0:1], amplitude[0:1], offset;
   real stop_ns;
   int code, fd;
   string path;
@@ -25,7 +25,7 @@ module sc_lowpass_model_tb;
   endfunction
 
   function automatic real signal(real time_ns);
-    return agnd + amplitude[0] * $sin(2.0 * PI * frequency[0] * time_ns * 1e-9)
+    return agnd + offset + amplitude[0] * $sin(2.0 * PI * frequency[0] * time_ns * 1e-9)
                 + amplitude[1] * $sin(2.0 * PI * frequency[1] * time_ns * 1e-9);
   endfunction
 
@@ -35,9 +35,11 @@ module sc_lowpass_model_tb;
     amplitude[0] = plusarg_real("amplitude", 0.25);
     frequency[1] = plusarg_real("frequency2", 0.0);
     amplitude[1] = plusarg_real("amplitude2", 0.0);
+    offset = plusarg_real("offset", 0.0);
     agnd = plusarg_real("agnd", 0.45);
     stop_ns = plusarg_real("stop", 1.76e-3) * 1e9;
     if ($value$plusargs("trim=%d", code)) trim = code;
+    if ($test$plusargs("disable")) en = 1'b0;
     fd = $fopen(path, "w");
     if (fd == 0) $fatal(1, "sc_lowpass_model_tb: cannot write %s", path);
     vin = signal(0.0);

@@ -27,9 +27,12 @@ def compile_bench(folder):
     return binary
 
 
-def run_tones(binary, params, out, tones, trim=8, stop=STOP_S):
-    """Runs the tone bench with one or two (frequency, amplitude) tones; returns the samples' path."""
-    arguments = [f"+params={params}", f"+out={out}", f"+trim={trim}", f"+stop={stop:.9g}"]
+def run_tones(binary, params, out, tones, trim=8, stop=STOP_S, offset=0.0, enable=True):
+    """Runs the tone bench with one or two (frequency, amplitude) tones on agnd plus offset; returns the samples'
+    path."""
+    arguments = [f"+params={params}", f"+out={out}", f"+trim={trim}", f"+stop={stop:.9g}", f"+offset={offset:.9g}"]
+    if not enable:
+        arguments.append("+disable")
     for index, (frequency, amplitude) in enumerate(tones):
         suffix = "" if index == 0 else str(index + 1)
         arguments += [f"+frequency{suffix}={frequency:.9g}", f"+amplitude{suffix}={amplitude:.9g}"]

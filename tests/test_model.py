@@ -1,0 +1,172 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from sclp import capacitors, measure, model, model_params, post
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+
+PHASE_S = 12.5e-6
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    return model.compile_bench(tmp_path_factory.mktemp("icarus"))
+
+
+def ideal(**changes):
+    """Capacitors of the counts table and OTAs fast and strong enough to settle fully in one substep."""
+    values = model_params.nominal()
+    for ota in model_params.OTAS:
+        values.update({f"ota{ota}_gain_db_{mv}mv": 200.0 for mv in model_params.GAIN_MV})
+        values.update({f"ota{ota}_ugf_phase{phase}_hz": 1e10 for phase in model_params.PHASES})
+        values[f"ota{ota}_slew_rise_v_per_us"] = 1e6
+        values[f"ota{ota}_slew_fall_v_per_us"] = 1e6
+    values.update(changes)
+    return values
+
+
+def params(tmp_path, values, name="model.params"):
+    model_params.write(tmp_path / name, values, "test")
+    return tmp_path / name
+
+
+def tone_gain(binary, path, folder, frequency, amplitude=0.1):
+    samples = model.run_tones(binary, path, folder / f"tone_{frequency:g}.txt", [(frequency, amplitude)])
+    vin_t, vin, out_t, out = model.read_samples(samples)
+    return 20 * np.log10(measure.tone_fit(out_t, out, [frequency])[0][0] / measure.tone_fit(vin_t, vin, [frequency])[0][0])
+
+
+def finite_gain_response(frequency, gain, counts=capacitors.COUNTS):
+    """Charge equations with vg = -u / A at the end of every phase."""
+    c = capacitors.capacitances(counts)
+    z = np.exp(2j * np.pi * frequency / capacitors.CLOCK_HZ)
+    sum1 = c["C4"] + c["C6"] + c["C3"]
+    sum2 = c["C2"] + c["C5"] + c["C1"] + c["C7"]
+    # phase 2: -(S1/A + C4) z U1 + C4 (1 + 1/A) U1 + C6 V + C3 U2 = 0
+    # phase 1: -(S2/A + C2 + C5) U2 - C1 U1 + (C2 + (C2 + C7)/A) U2 / z - C7 V (1 - 1/z) = 0
+    system = np.array([[-(sum1 / gain + c["C4"]) * z + c["C4"] * (1 + 1 / gain), c["C3"]],
+                       [-c["C1"], -(sum2 / gain + c["C2"] + c["C5"]) + (c["C2"] + (c["C2"] + c["C7"]) / gain) / z]])
+    drive = np.array([-c["C6"], c["C7"] * (1 - 1 / z)])
+    return np.linalg.solve(system, drive)[1]
+
+
+def test_ideal_parameters_give_the_counts_response(binary, tmp_path):
+    path = params(tmp_path, ideal())
+    result = model.gain_1k(binary, path, tmp_path)
+    assert result["gain_err_db"] == pytest.approx(0, abs=3e-3)
+    for frequency in (4e3, 12e3, 19e3):
+        assert tone_gain(binary, path, tmp_path, frequency) == pytest.approx(float(capacitors.gain_db(frequency)),
+                                                                                abs=5e-3)
+
+
+def test_ratio_error_moves_the_gain_as_the_counts_would(binary, tmp_path):
+    path = params(tmp_path, ideal(c6_error=0.05, c5_error=-0.1))
+    counts = dict(capacitors.COUNTS, C6=31 * 1.05, C5=53 * 0.9)
+    expected = 20 * np.log10(abs(capacitors.response(1e3, counts)))
+    assert abs(expected - float(capacitors.gain_db(1e3))) > 0.1
+    assert model.gain_1k(binary, path, tmp_path)["gain_db"] == pytest.approx(expected, abs=3e-3)
+
+
+def test_finite_gain_gives_its_computed_shift(binary, tmp_path):
+    gains = {f"ota{ota}_gain_db_{mv}mv": 40.0 for ota in model_params.OTAS for mv in model_params.GAIN_MV}
+    path = params(tmp_path, ideal(**gains))
+    expected = 20 * np.log10(abs(finite_gain_response(1e3, 100.0)))
+    assert expected - float(capacitors.gain_db(1e3)) < -0.05
+    assert model.gain_1k(binary, path, tmp_path)["gain_db"] == pytest.approx(expected, abs=3e-3)
+
+
+def test_gain_that_falls_with_the_output_distorts(binary, tmp_path):
+    # 200 dB near agnd and 30 dB beyond 0.2 V from it
+    low = {f"ota{ota}_gain_db_{mv}mv": 30.0 for ota in model_params.OTAS for mv in model_params.GAIN_MV
+           if abs(mv - 450) >= 200}
+    flat = model.gain_1k(binary, params(tmp_path, ideal(), "flat.params"), tmp_path)
+    falling = model.gain_1k(binary, params(tmp_path, ideal(**low), "falling.params"), tmp_path)
+    assert falling["thd_dbc"] > flat["thd_dbc"] + 20
+
+
+def first_phase_output(binary, tmp_path, values, offset=0.1, trim=8):
+    """vout at the end of the first phase 1 after enable, with vin held at agnd plus offset."""
+    samples = model.run_tones(binary, params(tmp_path, values, f"step_{trim}.params"), tmp_path / f"step_{trim}.txt",
+                              [(1e3, 0.0)], trim=trim, stop=30e-6, offset=offset)
+    rise = [line.split() for line in samples.read_text().splitlines() if line.startswith("rise")]
+    return float(rise[0][2]) - model_params.AGND_V
+
+
+def step_target(values, offset=0.1):
+    c = model_params.capacitances(values)
+    return -c[7] * offset / (c[2] + c[5])
+
+
+def test_settling_follows_the_crossover_of_each_phase(binary, tmp_path):
+    values = ideal()
+    feedback = model_params.feedback_factors(values)
+    # a time constant of 5 us for OTA 2 in phase 1 leaves exp(-2.5) of the step on vg2, which the holding loop
+    # of phase 2 then takes out with its feedback factor of 1
+    values["ota2_ugf_phase1_hz"] = 1 / (2 * np.pi * 5e-6 * feedback[2, 1])
+
+    def expected(scale):
+        return step_target(values) * (1 - (1 - feedback[2, 1]) * np.exp(-PHASE_S / 5e-6 * scale))
+
+    assert first_phase_output(binary, tmp_path, values) == pytest.approx(expected(1), rel=2e-4)
+    # the trim scales the unity-gain frequency by (27 + code) / 35
+    assert first_phase_output(binary, tmp_path, values, trim=0) == pytest.approx(expected(27 / 35), rel=2e-4)
+    assert abs(expected(27 / 35) / expected(1) - 1) > 5e-3
+
+
+def test_slew_limits_the_step(binary, tmp_path):
+    # the output slews through phase 1 and on through the holding phase 2 before the first read
+    values = ideal(ota2_slew_fall_v_per_us=0.0002, ota2_slew_rise_v_per_us=1.0)
+    assert step_target(values, 0.2) < -0.01
+    assert first_phase_output(binary, tmp_path, values, 0.2) == pytest.approx(-0.0002e6 * 2 * PHASE_S, rel=1e-3)
+    rising = ideal(ota2_slew_rise_v_per_us=0.0002, ota2_slew_fall_v_per_us=1.0)
+    assert first_phase_output(binary, tmp_path, rising, -0.2) == pytest.approx(0.0002e6 * 2 * PHASE_S, rel=1e-3)
+
+
+def test_disabled_model_holds_agnd(binary, tmp_path):
+    path = params(tmp_path, ideal(agnd_v=0.5))
+    samples = model.run_tones(binary, path, tmp_path / "agnd.txt", [(1e3, 0.2)], stop=0.2e-3, enable=False)
+    outputs = [float(line.split()[2]) for line in samples.read_text().splitlines() if line.startswith("rise")]
+    assert len(outputs) == 8 and outputs == pytest.approx([0.5] * 8, abs=1e-12)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("c3_units = 35\n", ""), "has no c3_units"),
+    (lambda text: text + "c8_units = 4\n", "unknown name c8_units"),
+    (lambda text: text.replace("unit_pf = 0.1", "unit_pf = 0.1pF"), "not a finite number"),
+    (lambda text: text.replace("unit_pf = 0.1", "unit_pf = nan"), "not a finite number"),
+    (lambda text: text.replace("unit_pf = 0.1", "unit_pf 0.1"), "not 'name = value'"),
+    (lambda text: text + "unit_pf = 0.2\n", "twice"),
+    (lambda text: text.replace("ota1_slew_rise_v_per_us = 1000000", "ota1_slew_rise_v_per_us = 0"), "positive"),
+])
+def test_garbled_parameter_file_stops_the_model(binary, tmp_path, edit, message):
+    path = params(tmp_path, ideal())
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(model.ModelError, match=message):
+        model.gain_1k(binary, path, tmp_path)
+
+
+def test_missing_parameter_file_stops_the_model(binary, tmp_path):
+    with pytest.raises(model.ModelError, match="cannot open"):
+        model.gain_1k(binary, tmp_path / "absent.params", tmp_path)
+
+
+def test_sample_file_reduces_like_the_filter_bench(tmp_path):
+    period = 1 / capacitors.CLOCK_HZ
+    falling = np.arange(0.5, 70) * period
+    rising = np.arange(1, 71) * period
+    lines = [f"fall {time * 1e9:.3f} {0.45 + 0.2 * np.sin(2 * np.pi * 1e3 * time):.9f}" for time in falling]
+    lines += [f"rise {time * 1e9:.3f} {0.45 - 0.1 * np.sin(2 * np.pi * 1e3 * (time - period / 2)):.9f}"
+              for time in rising]
+    path = tmp_path / "samples.txt"
+    path.write_text("\n".join(sorted(lines, key=lambda line: float(line.split()[1]))) + "\n")
+    result = post.sine_gain(*model.read_samples(path))
+    assert result["gain_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-6)
+    vin_t, _, out_t, _ = model.read_samples(path)
+    assert np.all(out_t - vin_t == pytest.approx(period / 2))
+    path.write_text("fall 1.0 0.45\nrise two 0.45\n")
+    with pytest.raises(measure.MeasurementError, match="line 2"):
+        model.read_samples(path)
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        model.read_samples(tmp_path / "absent.txt")
