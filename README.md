@@ -73,7 +73,7 @@ rows use the code that the trim program picked at each corner. The filter benche
 | pm_int1: both phases, every corner | at least 55 deg | 82.3 to 91.4 deg | met |
 | pm_int2: both phases, every corner | at least 55 deg | 75.8 to 91.1 deg | met |
 | startup: vdd or en ramp, 1 us and 1 ms | at least 0.5 uA | 0.72 to 1.32 uA | met |
-| model_gain: model 1 kHz gain minus the transistors', every corner | within 0.2 dB | -0.018 to -0.008 dB (`signoff sim` of model at tt, ss_cold and ff_hot, extracted sc_core) | met |
+| model_gain: model 1 kHz gain minus the transistors', every corner | within 0.2 dB | -0.018 to -0.008 dB (`signoff sim` of model at tt, ss_cold and ff_hot, extracted sc_core) | pending: the bench's own filter_1k at ss_cold stopped at its operating point in CI |
 
 Attenuation of each run (dB), from the same run:
 
