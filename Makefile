@@ -78,5 +78,20 @@ crossings: deps layout
 spread: deps
 	signoff sim bench/spread.toml bias_trim trim --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/spread
 
+# the model's response and THD at tt into doc/, on the parameters of the model bench at tt; run by hand and
+# never by CI
+.PHONY: model-response model-thd
+MODEL_PARAMS := build/model_tt/spec/model/tt/model.params
+RUN ?= build/signoff/sc_lowpass/spec
+
+$(MODEL_PARAMS):
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model_tt
+
+model-response: $(MODEL_PARAMS)
+	$(PYTHON) -m sclp.model response --params $(MODEL_PARAMS) --run $(RUN)
+
+model-thd: $(MODEL_PARAMS)
+	$(PYTHON) -m sclp.model thd --params $(MODEL_PARAMS)
+
 clean:
 	rm -rf build

@@ -6,6 +6,9 @@ rreference reference agnd 1k
 * clk starts high, so the operating point is taken in phase 1, where no plate floats
 vclock clock 0 pulse({vdd} 0 12.5u 5n 5n 12.495u 25u)
 rclock clock clk 500
+* phase 1 at the clkgen outputs: without it the operating point of its latch and delay chain fell back on a
+* transient one at ss_cold
+.nodeset v(xdut.p1)={vdd} v(p2)=0
 venable enable 0 {vdd}
 renable enable en 10k
 vtrim3 level3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}

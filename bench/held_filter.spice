@@ -9,6 +9,9 @@ vreference reference 0 {vagnd}
 rreference reference agnd 1k
 vclock clock 0 {vdd * (2 - phase)}
 rclock clock clk 500
+* the phase outputs of clkgen at the held phase: without them the operating point of its latch and delay chain
+* fell back on a transient one at ss_cold in both phases and at tt in phase 2
+.nodeset v(p1)={vdd * (2 - phase)} v(p2)={vdd * (phase - 1)}
 venable enable 0 {vdd}
 renable enable en 10k
 vhigh high 0 {vdd}

@@ -220,3 +220,40 @@ Unknown outputs reported on known values
 Bench that never ended
    With the planted four-bit settle counter, ready never rose, and the bench waited on it for ever. Every wait
    for ready now counts at most 128 clk cycles and records a failure when it runs out.
+
+Real-number model
+-----------------
+
+Figures in this section are from the model bench (`signoff sim signoff/sc_lowpass.toml model`), with sc_core
+extracted.
+
+Operating point of the held filter
+   The parameter runs hold the filter in one phase, as ota_loop and noise do. From a cold start Newton did not
+   converge, gmin stepping failed, and source stepping failed too in phase 2 at tt (and at ss_cold in both
+   phases), where top7 floats and other nets sit on femtoamperes, so ngspice fell back on a transient operating
+   point, which sclp.spice refuses. Neither more iterations (itl1 = 1000), more gmin or source steps, noopiter,
+   KLU, a gmin of 1e-10 or 1e-15, a looser abstol or vntol, a shunt of 1e15 Ohm nor a nodeset from the phase 1
+   solution helped. A shunt of 1e12 Ohm on every node (1 pA/V) lets source stepping finish at every corner, and
+   the crossovers at tt phase 2 moved by less than 0.01 % against those of the transient operating point
+   (284.9 and 552.6 kHz). The held decks of the model bench carry it.
+
+   The same fallback happened in the full run's ota_loop at tt phase 2 and at ss_cold in both phases, and in
+   filter_1k and filter_stop at ss_cold, which signoff accepts and notes. The model bench's own filter_1k run,
+   which sclp.spice judges, stopped there in a run of .ci/run. A small deck of bias_ref and clkgen alone at ss_cold
+   showed the cause outside the array: with clk high, Newton did not find the state of clkgen's latch and its
+   delay chain, and gmin and source stepping failed. A nodeset of p1 at vdd and p2 at 0 V (the phase 1 state)
+   in bench/filter_pins.spice, and of the held phase's state in bench/held_filter.spice, lets gmin stepping
+   finish: `signoff sim signoff/sc_lowpass.toml model --corner ss_cold` ran with no fallback and gave
+   gain_diff_db -0.0082 dB, and ota_loop at ss_cold converged in both phases, margins within 0.4 deg of the fallback's. ota_loop
+   at tt phase 2, where top7 floats, still takes the transient fallback.
+
+OTA outputs off their aim in the gain sweep
+   The offset on the loop break set u2 up to 8 mV away from its aim (91.8 mV for 100 mV at tt), because the
+   switches' leakage flows through the bench's 50 MOhm DC path. The gain falls by 14 dB over the 50 mV below
+   0.15 V, so the sweep now runs from 0.05 to 0.85 V and the table is interpolated at the output voltages that
+   each run reached.
+
+Input read before the testbench drives it
+   At time 0 the model could take vin before the testbench's own initial block set it, and its first substep
+   then saw a ramp from 0 V. The first phase settled 0.2 % away from the single-pole answer in the unit test.
+   A change of vin in the time step of the last substep now replaces the substep's start value.

@@ -1,4 +1,5 @@
-"""Plots for the datasheet from a finished signoff run: the frequency response and the 1 kHz samples at tt."""
+"""Plots for the datasheet: the frequency response and the 1 kHz samples at tt from a finished signoff run, and the
+model's response and THD from the files of make model-response and make model-thd."""
 
 import argparse
 from pathlib import Path
@@ -14,24 +15,13 @@ from . import capacitors, post
 RUN = Path("build/signoff/sc_lowpass/spec")
 
 
-def stop_points(run):
-    """Attenuation at each corner and stopband frequency, from the post logs of the runs that finished."""
-    points = {}
-    for log in sorted(Path(run, "filter_stop").glob("*_fin_*/post.log")):
-        corner, frequency = log.parent.name.rsplit("_fin_", 1)
-        for line in log.read_text().splitlines():
-            if line.startswith("atten_db = "):
-                points.setdefault(corner, []).append((float(frequency), float(line.split("=")[1])))
-    return points
-
-
 def response_plot(out, run):
     frequency = np.linspace(100, 19e3, 800)
     gain = capacitors.gain_db(frequency)
     reference = float(capacitors.gain_db(1e3))
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(frequency / 1e3, gain, label="ideal sampled response of the counts")
-    for corner, points in sorted(stop_points(run).items()):
+    for corner, points in sorted(post.stop_points(run).items()):
         points.sort()
         axis.plot([f / 1e3 for f, _ in points], [reference - a for _, a in points], "o",
                   label=f"transistors, {corner}, sc_core extracted")
@@ -60,14 +50,78 @@ def samples_plot(out, data):
     figure.savefig(out)
 
 
+def read_csv(path, columns):
+    """Rows of a model sweep file whose columns all hold numbers; failed rows are left out."""
+    lines = Path(path).read_text().splitlines()
+    header = lines[0].split(",")
+    if header[:len(columns)] != list(columns):
+        raise SystemExit(f"{path} has columns {header}, expected {list(columns)}")
+    rows = []
+    for line in lines[1:]:
+        try:
+            rows.append([float(value) for value in line.split(",")[:len(columns)]])
+        except ValueError:
+            continue
+    if not rows:
+        raise SystemExit(f"{path} holds no finished run")
+    return np.array(rows)
+
+
+def model_response_plot(out, table, run=None):
+    rows = read_csv(table, ["frequency_hz", "model_gain_db", "ideal_gain_db"])
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.plot(rows[:, 0] / 1e3, rows[:, 2], color="grey", linewidth=1, label="ideal sampled response of the counts")
+    axis.plot(rows[:, 0] / 1e3, rows[:, 1], ".-", label="model, tt parameters")
+    if run is not None:
+        gain = post.gain_points(run).get("tt")
+        stops = sorted(post.stop_points(run).get("tt", []))
+        if gain is not None:
+            axis.plot([1.0], [gain], "s", color="C3", label="transistors, tt, filter_1k")
+        if gain is not None and stops:
+            # filter_stop gives attenuation against 1 kHz, so its points hang from the filter_1k gain
+            axis.plot([f / 1e3 for f, _ in stops], [gain - a for _, a in stops], "o", color="C3",
+                      label="transistors, tt, filter_stop")
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_ylim(-70, 5)
+    axis.set_title("real-number model in Icarus, make model-response", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def model_thd_plot(out, table):
+    rows = read_csv(table, ["amplitude_mv", "gain_db", "thd_dbc"])
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(rows[:, 0], rows[:, 2], "o-", label="model, tt parameters, 1 kHz")
+    axis.axhline(-55, color="grey", linestyle=":", label="-55 dBc")
+    axis.set_xlabel("input amplitude (mV peak)")
+    axis.set_ylabel("THD (dBc)")
+    axis.set_title("real-number model in Icarus, make model-thd", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=str(RUN))
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--model-only", action="store_true",
+                        help="draw only the model's plots, with transistor points if the run folder exists")
     args = parser.parse_args()
     run = Path(args.run)
-    response_plot(Path(args.out) / "response.png", run)
-    samples_plot(Path(args.out) / "samples_1k.png", run / "filter_1k/tt/filter_1k.dat")
+    out = Path(args.out)
+    model_response_plot(out / "model_response.png", out / "model_response.csv", run if run.is_dir() else None)
+    model_thd_plot(out / "model_thd.png", out / "model_thd.csv")
+    if args.model_only:
+        return
+    if not run.is_dir():
+        raise SystemExit(f"{run} is missing: the response and samples plots need a finished signoff run")
+    response_plot(out / "response.png", run)
+    samples_plot(out / "samples_1k.png", run / "filter_1k/tt/filter_1k.dat")
 
 
 if __name__ == "__main__":

@@ -67,6 +67,35 @@ def two_tone_attenuation(vin_t, vin, out_t, out, stop_hz, pass_hz=1e3):
     return {"atten_db": gains[0] - gains[1], "gain_db": gains[0]}
 
 
+def logged_figure(log, name):
+    for line in Path(log).read_text().splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=")[1])
+    return None
+
+
+def stop_points(run):
+    """Attenuation at each corner and stopband frequency, from the post logs of the filter_stop runs that
+    finished in a signoff run folder."""
+    points = {}
+    for log in sorted(Path(run, "filter_stop").glob("*_fin_*/post.log")):
+        corner, frequency = log.parent.name.rsplit("_fin_", 1)
+        value = logged_figure(log, "atten_db")
+        if value is not None:
+            points.setdefault(corner, []).append((float(frequency), value))
+    return points
+
+
+def gain_points(run):
+    """The 1 kHz gain of each corner's filter_1k run in a signoff run folder, from its gain error."""
+    points = {}
+    for log in sorted(Path(run, "filter_1k").glob("*/post.log")):
+        value = logged_figure(log, "gain_err_db")
+        if value is not None:
+            points[log.parent.name] = value + float(capacitors.gain_db(1e3))
+    return points
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["filter_1k", "filter_stop"])

@@ -1,11 +1,7 @@
-import shutil
-
 import numpy as np
 import pytest
 
 from sclp import capacitors, measure, model, model_params, post
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 
 PHASE_S = 12.5e-6
 

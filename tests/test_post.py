@@ -87,3 +87,18 @@ def test_main_fails_without_data(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit) as stop:
         post.main()
     assert "missing" in str(stop.value)
+
+
+def test_points_of_a_run_folder(tmp_path):
+    for corner, frequency, value in (("tt", 12000, 30.5), ("tt", 19000, 30.25), ("ff_hot", 12000, 30.6)):
+        folder = tmp_path / "filter_stop" / f"{corner}_fin_{frequency}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"atten_db = {value}\nphase_edge_ns = 250.0\n")
+    failed = tmp_path / "filter_stop" / "ss_cold_fin_12000"
+    failed.mkdir()
+    (failed / "post.log").write_text("filter_stop: only 3 clock periods after 0.00075 s\n")
+    (tmp_path / "filter_1k" / "tt").mkdir(parents=True)
+    (tmp_path / "filter_1k" / "tt" / "post.log").write_text("gain_err_db = 0.0100\nthd_dbc = -90.0\n")
+    assert post.stop_points(tmp_path) == {"tt": [(12000.0, 30.5), (19000.0, 30.25)], "ff_hot": [(12000.0, 30.6)]}
+    assert post.gain_points(tmp_path)["tt"] == pytest.approx(float(capacitors.gain_db(1e3)) + 0.01)
+    assert post.gain_points(tmp_path / "absent") == {}
