@@ -4,12 +4,12 @@
 xmb ib ib vdd vdd sg13_lv_pmos w=8u l=4u ng=2
 xmt tail ib vdd vdd sg13_lv_pmos w=4u l=4u ng=1
 xm7 out ib vdd vdd sg13_lv_pmos w=20u l=4u ng=5
-xmcp vbc ib vdd vdd sg13_lv_pmos w=2u l=4u ng=1
+xmcp vbc ib vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ; a quarter unit, 0.125 uA: the cascode gate draws nothing
 
-* cascode bias, 0.25 uA
+* cascode bias, 0.125 uA
 * the narrow long xmxb sets x near 3.5 ut, so xm6 and xm6c both stay saturated down to out = 0.2 v
-xmcb vbc vbc x vss sg13_lv_nmos w=2u l=1u ng=1
-xmxb x vbc vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+xmcb vbc vbc x vss sg13_lv_nmos w=1u l=1u ng=1
+xmxb x vbc vss vss sg13_lv_nmos w=0.25u l=8u ng=1
 
 * input pair, weak inversion for gm and 40 um2 each for flicker
 * bulks on the tail to keep vsg low at ss_cold

@@ -198,7 +198,7 @@ with a message and prints no code when the readings cannot come from the macro:
      - it is an instrument's overload value
    * - a second row for one code
      - the program cannot tell which to trust
-   * - a rise from code 0 to code 15 outside 1.35 to 5.4 uA
-     - the macro gives 2.4 (ss) to 3.0 uA (ff), so the unit or the range is wrong
+   * - a rise from code 0 to code 15 outside 1.30 to 5.20 uA
+     - the macro gives 2.3 (ss) to 2.9 uA (ff), so the unit or the range is wrong
    * - a prediction outside codes 0 to 15
      - the reference cannot be trimmed to 1 uA

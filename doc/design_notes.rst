@@ -202,6 +202,12 @@ Supply stretch of 10 uA
    The change was reverted. A saving in the OTAs can only reach the stretch together with a matching ratio in
    the trim program.
 
+   The second attempt made the same change in the OTA together with the trim program's ratio: the trim
+   bench's rise in supply over that of I_REF became 6.217 (tt), 6.213 (ss) and 6.189 (ff), and the program takes
+   their mean, 6.21. `signoff sim signoff/sc_lowpass.toml trim --corner tt,ss_cold,ff_hot` then picked codes 8,
+   12 and 4 as before (0.997, 0.986 and 0.990 uA), and the macro draws 9.93 uA at tt after trim, inside the
+   10 uA stretch. The change was kept.
+
 Control logic
 -------------
 

@@ -40,8 +40,10 @@ later added the cases S1 to S3.
    * - R4
      - Both beta-multiplier branches carry the core current, so the supply budget was 1 uA short.
      - loses the stretch
-     - Core at 0.5 uA a branch, trim mirror scales it to I_REF.
-     - trim at tt (supply, supply_stretch)
+     - Core at 0.5 uA a branch, trim mirror scales it to I_REF. The trim mirrors' dump cascodes and the OTAs'
+       cascode bias, which the budget left out, still gave 10.17 uA; the cascode bias is now 0.125 uA an OTA and
+       the trim program's ratio follows it (Design notes, Supply stretch of 10 uA).
+     - trim at tt (supply, supply_stretch): 9.93 uA after trim, schematic
    * - R5
      - Faults and trim runs were left out of the CPU count.
      - costs CI time
@@ -129,7 +131,7 @@ by itself, and its cases L1 to L3 are covered by runs on the drawn array. T1 and
        readings in mA give code 15, and a second code-8 row gives code 9, all with exit 0.
      - breaks ref_trim on a die
      - The program refuses non-finite readings, the overload value, a second row for one code, a rise from
-       code 0 to code 15 outside 1.35 to 5.4 uA (half to twice the nominal) and a prediction outside codes 0
+       code 0 to code 15 outside 1.30 to 5.20 uA (half to twice the nominal) and a prediction outside codes 0
        to 15, each with a message and no code.
      - tests/test_trim.py: test_non_finite_or_overload_reading_is_refused,
        test_readings_in_milliamperes_are_refused, test_rise_outside_the_window_is_refused,
@@ -159,14 +161,15 @@ by itself, and its cases L1 to L3 are covered by runs on the drawn array. T1 and
        (1.021 uA) over code 4 (0.990 uA) at ff. Its tests built their readings from the program's own constants,
        so a doubled ratio passed them.
      - costs 1 % of trim margin, hides a wrong model
-     - The ratio is 6.45, the mean of the macro's rise in supply current over its rise in I_REF from code 0 to
-       code 15 at tt, ss and ff. The trim bench prints its own figure and fails when it strays by more than 1 %.
-       The tests use the macro's readings at the three corners and the bias_trim steps, and bound the chosen
-       code's error by half a step plus 0.5 % (the spread of the base and ratio over the corners).
-     - tests/test_trim.py, which fail with the ratio at 6.5 or doubled. trim at tt (code 8, 0.997 uA, 10.17 uA
-       supply, ratio 6.463), ss_cold (code 12, 0.986 uA, 9.67 uA, 6.460) and ff_hot (code 4, 0.990 uA, 10.64 uA,
-       6.431), all at 27 C and 1.2 V. At ss the target sits 0.45 % low, so code 12 is kept where code 13 gives
-       1.011 uA.
+     - The ratio is the mean of the macro's rise in supply current over its rise in I_REF from code 0 to
+       code 15 at tt, ss and ff: 6.45 at first, 6.21 since the OTAs' cascode bias was halved for the supply
+       stretch. The trim bench prints its own figure and fails when it strays by more than 1 %. The tests use the
+       macro's readings at the three corners and the bias_trim steps, and bound the chosen code's error by half a
+       step plus 0.5 % (the spread of the base and ratio over the corners).
+     - tests/test_trim.py, which fail with the ratio at 6.5, at the old 6.45 or doubled (11, 10 and 14 of 35
+       tests on a scratch copy). trim at tt (code 8, 0.997 uA, 9.93 uA supply, ratio 6.217), ss_cold (code 12,
+       0.986 uA, 9.43 uA, 6.213) and ff_hot (code 4, 0.990 uA, 10.41 uA, 6.189), all at 27 C and 1.2 V
+       (`signoff sim signoff/sc_lowpass.toml trim --corner tt,ss_cold,ff_hot`, schematic).
    * - T6
      - The table above claimed filter_stop at ss_cold for R1, R3 and R9, whose runs had stopped.
      - misleads

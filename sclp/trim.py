@@ -15,18 +15,18 @@ from pathlib import Path
 CODES = range(16)
 TARGET_UA = 1.0
 # Supply current per uA of I_REF, from the design's currents at the trim conditions (27 C, 1.2 V). The unit
-# counts give 6.5: each ota mirrors its bias diode into a 0.5 uA tail, a 2.5 uA second stage and a 0.25 uA
+# counts give 6.25: each ota mirrors its bias diode into a 0.5 uA tail, a 2.5 uA second stage and a 0.125 uA
 # cascode bias, and each trim mirror's dump cascode gives one unit back per step. The schematic gives less: the
-# rise in supply current from code 0 to 15 over the rise in I_REF, read by the trim bench, is 6.46 (tt), 6.46 (ss)
-# and 6.43 (ff). RATIO is the mean of the three, and the trim bench fails when the design's own figure (no mismatch)
-# strays from it by more than RATIO_TOLERANCE.
-RATIO = 6.45
+# rise in supply current from code 0 to 15 over the rise in I_REF, read by the trim bench, is 6.217 (tt), 6.213
+# (ss) and 6.189 (ff). RATIO is the mean of the three, and the trim bench fails when the design's own figure (no
+# mismatch) strays from it by more than RATIO_TOLERANCE.
+RATIO = 6.21
 RATIO_TOLERANCE = 0.01
 # The 27 base units are worth 27.8 steps, not 27: the cascode's source falls by 17 mV from code 0 to 15, and
 # the base units lose 0.9 % with it (bias_trim on the schematic, 27 C, at tt, ss and ff alike within 0.2).
 BASE_STEPS = 27.8
 
-# The macro's supply rises by 2.4 (ss) to 3.0 uA (ff) from code 0 to 15. A rise outside half to twice the nominal
+# The macro's supply rises by 2.3 (ss) to 2.9 uA (ff) from code 0 to 15. A rise outside half to twice the nominal
 # is a wrong unit, a wrong range or a garbled reading.
 RISE_WINDOW_UA = tuple(RATIO * 15 * factor / (BASE_STEPS + 8) for factor in (0.5, 2.0))
 # SCPI instruments report an overload as 9.9E+37

@@ -8,12 +8,12 @@ from sclp import trim, trim_bench
 # the macro's supply current and I_REF in uA at the codes that the trim bench read, schematic, 27 C, 1.2 V
 # (signoff sim signoff/sc_lowpass.toml trim --corner tt, ss_cold and ff_hot)
 MACRO = {
-    "tt": {0: (8.7205, 0.7732), 7: (9.9919, 0.9689), 8: (10.1725, 0.9968), 9: (10.3524, 1.0246),
-           15: (11.4220, 1.1912)},
-    "ss": {0: (7.7384, 0.6880), 11: (9.5106, 0.9615), 12: (9.6699, 0.9862), 13: (9.8286, 1.0110),
-           15: (10.1439, 1.0604)},
-    "ff": {0: (9.8269, 0.8653), 4: (10.6359, 0.9902), 5: (10.8366, 1.0214), 6: (11.0375, 1.0525),
-           15: (12.8222, 1.3311)},
+    "tt": {0: (8.5326, 0.7732), 7: (9.7560, 0.9689), 8: (9.9300, 0.9968), 9: (10.1030, 1.0246),
+           15: (11.1314, 1.1912)},
+    "ss": {0: (7.5699, 0.6880), 11: (9.2745, 0.9615), 12: (9.4278, 0.9862), 13: (9.5802, 1.0110),
+           15: (9.8835, 1.0604)},
+    "ff": {0: (9.6282, 0.8653), 4: (10.4071, 0.9902), 5: (10.6004, 1.0214), 6: (10.7933, 1.0525),
+           15: (12.5106, 1.3311)},
 }
 # I_REF at codes 0 to 15 in uA, bias_trim on the schematic with --at temp=27 --at vdd=1.2 (ff_hot, tt and
 # ss_cold), and the rise of the macro's supply current per uA of I_REF at each corner from the trim bench
@@ -23,11 +23,11 @@ TT_IREF = [0.77215, 0.80013, 0.82807, 0.856, 0.88389, 0.91176, 0.9396, 0.96743,
            0.99521, 1.023, 1.0507, 1.0785, 1.1062, 1.1339, 1.1615, 1.1892]
 SS_IREF = [0.68701, 0.71192, 0.73681, 0.76168, 0.78652, 0.81134, 0.83614, 0.86092,
            0.88568, 0.91042, 0.93514, 0.95984, 0.98452, 1.0092, 1.0338, 1.0585]
-BIAS_TRIM = {"ff": (FF_IREF, 6.43), "tt": (TT_IREF, 6.46), "ss": (SS_IREF, 6.46)}
-# supply current that does not move with the code, as at tt (10.17 uA at code 8 less 6.46 times 0.997 uA)
+BIAS_TRIM = {"ff": (FF_IREF, 6.19), "tt": (TT_IREF, 6.22), "ss": (SS_IREF, 6.21)}
+# supply current that does not move with the code, as at tt (9.93 uA at code 8 less 6.22 times 0.997 uA)
 OTHER_UA = 3.7
 # The program's target in I_REF may be off by the spread of the base (27.7 to 27.9 steps) and of the ratio
-# (6.43 to 6.46) over the corners, 0.5 % at most.
+# (6.19 to 6.22) over the corners, 0.5 % at most.
 MODEL_ERROR_UA = 0.005
 
 
@@ -70,8 +70,8 @@ def test_bias_trim_steps_give_a_code_within_half_a_step_and_the_model_error(corn
 
 
 def test_prediction_moves_the_right_way():
-    high = readings(FF_IREF, 6.43)
-    low = readings(SS_IREF, 6.46)
+    high = readings(FF_IREF, 6.19)
+    low = readings(SS_IREF, 6.21)
     assert trim.predict(high[0], high[15])[1] < 8
     assert trim.predict(low[0], low[15])[1] > 8
 
@@ -79,7 +79,7 @@ def test_prediction_moves_the_right_way():
 def test_neighbour_wins_in_both_orders():
     # a mirror whose steps are uneven: the predicted code is off by one and a neighbour is nearer
     for neighbour in (7, 9):
-        table = readings(TT_IREF, 6.46)
+        table = readings(TT_IREF, 6.22)
         predicted, target = trim.predict(table[0], table[15])[1:]
         assert predicted == 8
         table[8] += 0.5
@@ -89,7 +89,7 @@ def test_neighbour_wins_in_both_orders():
 
 
 def test_non_monotonic_table_is_handled():
-    table = readings(TT_IREF, 6.46)
+    table = readings(TT_IREF, 6.22)
     table[7], table[8] = table[8], table[7]
     code, _, target = trim.choose(table.__getitem__)
     assert abs(table[code] - target) == min(abs(table[step] - target) for step in (7, 8, 9))
@@ -102,21 +102,21 @@ def test_supply_that_falls_with_code_is_refused():
 
 @pytest.mark.parametrize("value", [math.inf, -math.inf, math.nan, 9.9e37])
 def test_non_finite_or_overload_reading_is_refused(value):
-    table = readings(TT_IREF, 6.46)
+    table = readings(TT_IREF, 6.22)
     table[15] = value
     with pytest.raises(trim.TrimError, match="code 15"):
         trim.choose(table.__getitem__)
 
 
 def test_readings_in_milliamperes_are_refused():
-    table = {code: value / 1000 for code, value in readings(TT_IREF, 6.46).items()}
+    table = {code: value / 1000 for code, value in readings(TT_IREF, 6.22).items()}
     with pytest.raises(trim.TrimError, match="outside the design's"):
         trim.choose(table.__getitem__)
 
 
 @pytest.mark.parametrize("scale", [0.2, 5.0])
 def test_rise_outside_the_window_is_refused(scale):
-    table = readings(TT_IREF, 6.46)
+    table = readings(TT_IREF, 6.22)
     table = {code: table[0] + scale * (value - table[0]) for code, value in table.items()}
     with pytest.raises(trim.TrimError, match="outside the design's"):
         trim.choose(table.__getitem__)
@@ -126,7 +126,7 @@ def test_rise_outside_the_window_is_refused(scale):
 def test_prediction_outside_the_codes_is_refused(code8_ua):
     iref = [value * code8_ua / TT_IREF[8] for value in TT_IREF]
     with pytest.raises(trim.TrimError, match="outside 0 to 15"):
-        trim.choose(readings(iref, 6.46).__getitem__)
+        trim.choose(readings(iref, 6.22).__getitem__)
 
 
 def write_csv(path, table, extra=()):
@@ -136,7 +136,7 @@ def write_csv(path, table, extra=()):
 
 
 def test_csv_readings(tmp_path):
-    table = readings(FF_IREF, 6.43)
+    table = readings(FF_IREF, 6.19)
     path = write_csv(tmp_path / "good.csv", {code: f"{value:.5f}" for code, value in table.items()})
     code, _, _ = trim.choose(trim.read_table(path).__getitem__)
     assert code == trim.choose(table.__getitem__)[0]
@@ -178,7 +178,7 @@ def second_code8_row(table):
     (second_code8_row, "already read"),
 ])
 def test_program_exits_with_a_message(tmp_path, monkeypatch, capsys, change, message):
-    table = {code: f"{value:.5f}" for code, value in readings(TT_IREF, 6.46).items()}
+    table = {code: f"{value:.5f}" for code, value in readings(TT_IREF, 6.22).items()}
     extra = change(table)
     path = write_csv(tmp_path / "readings.csv", table, extra)
     monkeypatch.setattr("sys.argv", ["trim", str(path)])

@@ -249,5 +249,5 @@ macro:
 | a missing, unreadable or non-finite value (inf, nan) | it is garbled |
 | 9.9E+37 | it is an instrument's overload value |
 | a second row for one code | the program cannot tell which to trust |
-| a rise from code 0 to code 15 outside 1.35 to 5.4 uA | the macro gives 2.4 (ss) to 3.0 uA (ff), and the window is half to twice the nominal 2.7 uA, so the unit or the range is wrong |
+| a rise from code 0 to code 15 outside 1.30 to 5.20 uA | the macro gives 2.3 (ss) to 2.9 uA (ff), and the window is half to twice the nominal 2.6 uA, so the unit or the range is wrong |
 | a prediction outside codes 0 to 15 | the reference cannot be trimmed to 1 uA |
