@@ -127,6 +127,54 @@ connects before that plate has opened and reads about 9 mV low. The macro's benc
      - at least 100 ns at every corner
      - clkgen_timing
 
+Control logic
+-------------
+
+sc_ctrl (rtl/sc_ctrl.sv, synthesisable SystemVerilog) runs on the macro's clk and drives its en and trim pins
+from a host that runs on another clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - the macro's 40 kHz clock
+   * - rst_n
+     - input
+     - reset, active low; asserted at once, released on clk through two stages
+   * - en_req
+     - input
+     - enable request from the host's clock domain
+   * - trim_we
+     - input
+     - trim write strobe from the host's clock domain
+   * - trim_d[3:0]
+     - input
+     - code to write, trim_d[3] is the MSB
+   * - en
+     - output
+     - to the macro's en; follows en_req on the third rising clk edge
+   * - trim[3:0]
+     - output
+     - to trim3 to trim0; 1000 after reset, changed only by a write
+   * - ready
+     - output
+     - high from 64 clk cycles (1.6 ms) after en rises until en falls
+
+Write rule. A write starts at the rising edge of trim_we, which passes a two-stage synchroniser. trim_d is
+sampled on the clk edge at which the synchronised strobe rises and loaded into the trim register on the next
+edge. The host must hold trim_we and trim_d for at least three clk periods (75 us). A shorter strobe may be lost;
+while trim_d is held it stores either the new code or none, never another value. The register keeps its code
+while en is low, and returns to 1000 on every reset, so the host writes the trimmed code after each reset.
+
+Ready. ready rises 64 clk cycles (1.6 ms) after en. The filter benches take their figures from 0.75 ms after a
+start with both integrators at agnd, and ctrl_bench fits the model's output from the cycle on which ready rises
+(within 0.1 dB of the counts' gain at 1 kHz). While en is low the reference is off, the clock generator holds
+phase 2, and the model's vout sits at agnd.
+
 Reference and trim
 ------------------
 

@@ -91,10 +91,14 @@ def model_response_plot(out, table, run=None):
     figure.savefig(out)
 
 
-def model_thd_plot(out, table):
+def model_thd_plot(out, table, run=None):
     rows = read_csv(table, ["amplitude_mv", "gain_db", "thd_dbc"])
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(rows[:, 0], rows[:, 2], "o-", label="model, tt parameters, 1 kHz")
+    transistors = None if run is None else post.logged_figure(Path(run, "filter_1k/tt/post.log"), "thd_dbc") \
+        if Path(run, "filter_1k/tt/post.log").is_file() else None
+    if transistors is not None:
+        axis.plot([250], [transistors], "s", color="C3", label="transistors, tt, filter_1k")
     axis.axhline(-55, color="grey", linestyle=":", label="-55 dBc")
     axis.set_xlabel("input amplitude (mV peak)")
     axis.set_ylabel("THD (dBc)")
@@ -115,7 +119,7 @@ def main():
     run = Path(args.run)
     out = Path(args.out)
     model_response_plot(out / "model_response.png", out / "model_response.csv", run if run.is_dir() else None)
-    model_thd_plot(out / "model_thd.png", out / "model_thd.csv")
+    model_thd_plot(out / "model_thd.png", out / "model_thd.csv", run if run.is_dir() else None)
     if args.model_only:
         return
     if not run.is_dir():
