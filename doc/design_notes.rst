@@ -180,8 +180,18 @@ Virtual-ground islands above their load budget
    phase 1 (vg2 with bot15) to the fixed nets, and 235 to 242 fF from the vg1 island of phase 2 (vg1 with bot36),
    against 0.3 pF each in the layout budget. Most of it is the Metal5 bottom plates of 121 and 66 units and the
    Metal4 tracks that join them, with the gates' own junctions. It lowers OTA2's feedback factor in phase 1, (C2 +
-   C5) over the island's whole capacitance, by about 1.8 %. No change was made, because pm_int2 and the gain and
-   attenuation rows run on the extracted array and hold.
+   C5) over the island's whole capacitance, by about 1.8 %. At first no change was made, because pm_int2 and the
+   gain and attenuation rows run on the extracted array and hold.
+
+   With the kit's extraction coefficients a Metal4 track of 0.26 um has about 0.06 fF/um to the substrate, and
+   every column ran one track a bottom net from the net's highest plate down to the channel, under no plate. A
+   plate on the same bottom net as the plate below it now joins it in Metal5 across the 0.29 um gap, only the
+   lowest plate of each run has a tab and Via4, and the track starts at the highest such plate; a column of
+   C1 alone, or of C2 and C7, needs its track only below row 0. `signoff run signoff/sc_core.toml` then gave
+   274.6 to 280.8 fF (vg2 island, phase 1) and 177.6 to 183.9 fF (vg1 island, phase 2) over the three corners,
+   inside the budget, with core_atten at -0.132 to -0.217 dB (was -0.139 to -0.226), the other coupling budgets
+   unchanged (top7 to vg2 1.45 fF, u1 to vg2 2.26 fF), DRC clean, LVS matched, and the project's rule script
+   passing.
 
 Wide-metal spacing found nothing
    The first rule script measured no neighbour beside any wide line, because KLayout's two-layer separation

@@ -108,6 +108,11 @@ def column_nets(grid, column):
     return tops, bottoms
 
 
+def run_continues(grid, row, column):
+    """Whether the plate below this one in its column carries the same bottom net."""
+    return row > 0 and PLATES[grid[(row - 1, column)]][1] == PLATES[grid[(row, column)]][1]
+
+
 def kit_cells(library, sizes):
     """Generates the kit's PCells one at a time in KLayout and reads them into the gdstk library."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
@@ -194,6 +199,11 @@ def draw(out):
             top.add(gdstk.Reference(kit["cmim_unit"], (x, y)))
             square(top, "topvia2", x + TRUNK_X[tops.index(top_net)], y + MIM / 2, 0.9)
 
+            # A plate on the same bottom net as the plate below joins it in Metal5 across the gap, so only the
+            # lowest plate of each run needs a tab and its column's Metal4 drop starts there
+            if run_continues(grid, row, column):
+                box(top, "metal5", x - RIM, unit_y(row - 1) + MIM + RIM - 0.1, x + MIM + RIM, y - RIM + 0.1)
+                continue
             # Via4 keeps 0.81 um from every MIM, so it sits on a tab past the plate's rim (MIM.i)
             track = x + TRACK_X[bottoms.index(bottom_net)]
             box(top, "metal5", track - 0.145, y + TAB_Y, x - RIM + 0.3, y + TAB_Y + 0.5)
@@ -206,7 +216,8 @@ def draw(out):
             stack(trunk, DROP_Y)
             drops.append((net, trunk, DROP_Y))
         for index, net in enumerate(bottoms):
-            highest = max(row for row in range(ROWS) if PLATES[grid[(row, column)]][1] == net)
+            highest = max(row for row in range(ROWS)
+                          if PLATES[grid[(row, column)]][1] == net and not run_continues(grid, row, column))
             drops.append((net, x + TRACK_X[index], unit_y(highest) + TAB_Y + 0.25))
 
     # dummy ring, both plates on vss
