@@ -240,3 +240,29 @@ C7 charge on vg2
    costs +0.003 dB of 1 kHz gain and 0.08 dB of attenuation at 19 kHz, from the gate's charge per edge (c7_charge)
    against C2 and from filter runs with a charge-free gate. The design note on the charge of C7's input gate has
    the figures.
+
+Reference of the gain rows
+   The 1 kHz reference of gain_1k, gain_1k_mismatch and function_tt is the ideal sampled response of the unit
+   counts (-0.851 dB), 0.062 dB below that of the specified capacitors (-0.789 dB). The datasheet states both
+   under Operation, and ctrl_bench holds the model to the same -0.851 dB.
+
+Later changes
+-------------
+
+Two changes after the review touch figures that the plan budgets. Each is set against the plan's cases below,
+with the runs that cover it.
+
+Cascode bias of the OTA
+   The OTA's cascode bias branch runs at 0.125 uA instead of 0.25 uA, at the same current density, for the
+   supply stretch. Its only load is the cascode gate, so the headroom case of the plan (xm6 and xm6c saturated
+   down to an output of 0.2 V) keeps its voltages. The trim program's supply-to-reference ratio moves with it,
+   and the trim bench's 1 % check on that ratio fails when the two disagree (T5 above). Covered by trim at tt,
+   ss_cold and ff_hot, and by ota_loop and thd in the full run.
+
+Bottom plates joined in Metal5
+   Plates on the same bottom net that sit one above the other in a column are joined in Metal5 across their
+   0.29 um gap, and the Metal4 drop of each net starts at the lowest plate of its run. The joined plates stay
+   on agnd or a virtual ground, and no bridge passes a plate of another net, so the coupling cases of the
+   layout plan (top7, top6 and u1 into vg2) keep their figures. Covered by core_charge at tt, ss_cold and
+   ff_hot (islands 274.6 to 280.8 fF and 177.6 to 183.9 fF against 0.3 pF), the kit's DRC, signoff's LVS and
+   the project's rule script.
