@@ -187,9 +187,10 @@ code steers either to the output or to a dump cascode on vdd, so every unit alwa
    I_\mathrm{REF}(\mathrm{code}) = \frac{27 + \mathrm{code}}{35} I_\mathrm{REF}(8)
 
 Before trim, at the reset code 1000, I_REF follows the absolute value of rppd and the slope factor. After trim
-it is held within the specification's 5 % of 1 uA. The figures below are from ``make spread`` (schematic
-netlists, 27 C, 1.2 V), which runs bias_trim and the trim bench at each process corner, with and without the
-same 8 fixed-seed mismatch samples.
+it is held within the specification's 5 % of 1 uA. The figures below are from ``make spread`` at 27 C and 1.2 V, which runs bias_trim
+(bias_ref's schematic) and the trim bench (the whole macro with sc_core extracted) at each process corner over
+the same 8 fixed-seed mismatch samples, and the trim bench without mismatch. The nominal untrimmed figures are
+from ``signoff sim signoff/sc_lowpass.toml bias_trim --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.2``.
 
 .. list-table:: I_REF at 27 C and 1.2 V (uA)
    :header-rows: 1
@@ -208,23 +209,23 @@ same 8 fixed-seed mismatch samples.
      - 0.886
      - 0.854 to 0.915 (sigma 0.019)
      - 0.986 (code 12)
-     - 0.976 to 1.014 (codes 11 to 14)
+     - 0.978 to 1.014 (codes 11 to 14)
    * - ff
      - 1.113
      - 1.074 to 1.147 (sigma 0.023)
      - 0.990 (code 4)
-     - 0.982 to 1.010 (codes 3 to 5)
+     - 0.982 to 1.026 (codes 4 and 5)
 
-The untrimmed spread is -14.6 to +14.7 % over the corners and samples, and the trimmed spread is -2.4 to
-+1.4 %. The macro's rise in supply current over that of I_REF from code 0 to code 15 spans 6.39 to 6.53 over the
-samples, against the 6.45 that the trim program assumes.
+The untrimmed spread is -14.6 to +14.7 % over the corners and samples, and the trimmed spread is -2.2 to
++2.6 %. The macro's rise in supply current over that of I_REF from code 0 to code 15 spans 6.15 to 6.28 over the
+samples, against the 6.21 that the trim program assumes, and that difference sets most of the trimmed spread.
 
 Trim procedure
 ~~~~~~~~~~~~~~
 
 The macro is trimmed once at 27 C and 1.2 V with the filter enabled and clocked and vin at agnd. The tester
 reads the macro's supply current, averaged over whole clock periods, at codes 0 and 15. The program takes
-6.45 uA of supply current per uA of I_REF, solves for the trim step from the difference of the two readings,
+6.21 uA of supply current per uA of I_REF, solves for the trim step from the difference of the two readings,
 predicts the code that gives 1 uA, then reads the predicted code and its two neighbours and keeps the one whose
 supply current is nearest the predicted target. The readings go in a CSV file with the columns ``code`` and
 ``idd_ua``, one row a code::
