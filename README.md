@@ -301,26 +301,12 @@ are drawn by `python3 -m sclp.plots` from the files of `make model-response` and
 Trim procedure
 --------------
 
-The reference is trimmed once at 27 C and 1.2 V with the filter enabled and clocked and vin at agnd. Each trim
-mirror has 27 base units and groups of 1, 2, 4 and 8 units that the code steers either to the output or to a dump cascode on vdd,
-so every unit always conducts. The tester reads the macro's supply current averaged over whole clock periods
-at codes 0 and 15. The program solves for the trim step from the difference, predicts the code that gives
-1 uA, then reads the predicted code and its two neighbours and keeps the one whose supply current is nearest
-the predicted target. It takes 6.45 uA of supply current per uA of I_REF, the mean of what the schematic gives
-at tt, ss and ff (6.46, 6.46 and 6.43, the rise from code 0 to code 15 over that of I_REF in the trim bench).
-The unit counts alone would give 6.5 (8.5 in the two OTAs, less the steered units). The trim bench prints its
-own figure as ratio_idd_iref and fails when it strays from 6.45 by more than 1 %. On a tester the readings go
-in a CSV with the columns `code` and `idd_ua`, one row a code:
+The reference is trimmed once at 27 C and 1.2 V from readings of the macro's supply current, by the program in
+sclp/trim.py, which ships with the macro:
 
     python3 -m sclp.trim readings.csv
 
-It prints the chosen code, or fails with a message and prints no code when the readings cannot come from the
-macro:
-
-| Reading | Refused because |
-|---|---|
-| a missing, unreadable or non-finite value (inf, nan) | it is garbled |
-| 9.9E+37 | it is an instrument's overload value |
-| a second row for one code | the program cannot tell which to trust |
-| a rise from code 0 to code 15 outside 1.30 to 5.20 uA | the macro gives 2.3 (ss) to 2.9 uA (ff), and the window is half to twice the nominal 2.6 uA, so the unit or the range is wrong |
-| a prediction outside codes 0 to 15 | the reference cannot be trimmed to 1 uA |
+The readings, the program's model (6.21 uA of supply per uA of I_REF, the mean of 6.217, 6.213 and 6.189 that
+the trim bench gives at tt, ss and ff with sc_core extracted) and the readings it refuses are given in the datasheet,
+section Trim procedure. The trim bench prints the macro's own ratio as ratio_idd_iref and fails when it strays
+from the program's by more than 1 %.
