@@ -88,7 +88,7 @@ $(MODEL_PARAMS):
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model_tt
 
 model-response: $(MODEL_PARAMS)
-	$(PYTHON) -m sclp.model response --params $(MODEL_PARAMS) --run $(RUN)
+	$(PYTHON) -m sclp.model response --params $(MODEL_PARAMS) --run $(RUN) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 model-thd: $(MODEL_PARAMS)
 	$(PYTHON) -m sclp.model thd --params $(MODEL_PARAMS)

@@ -251,3 +251,19 @@ with a message and prints no code when the readings cannot come from the macro:
      - the macro gives 2.3 (ss) to 2.9 uA (ff), so the unit or the range is wrong
    * - a prediction outside codes 0 to 15
      - the reference cannot be trimmed to 1 uA
+
+Area
+----
+
+sc_core, the drawn capacitor array with its transmission gates, covers 51,488 um2 (``signoff run
+signoff/sc_core.toml``, CELL.area_um2). sc_ctrl, placed and routed by ctrl_flow, has 1,506 um2 of standard cells
+on a die of 11,204 um2. bias_ref, the two OTAs, clkgen and the agnd decoupling capacitor are not drawn. Their
+devices add up to 9,200 um2 of gate, cap_cmim and rppd area in the netlists (bias_ref 3,640, each OTA 1,700,
+clkgen 830, decoupling 1,330). With sc_core and sc_ctrl's die that gives 0.072 mm2 as a lower bound for the
+macro, since a drawn layout of the other blocks will be larger than their devices.
+
+.. figure:: sc_core_layout.png
+   :width: 60 %
+
+   sc_core as drawn by layout/sc_core.py: the 17 by 19 unit array inside its ring of dummies, with the row of
+   transmission gates and the channel buses below it.

@@ -132,9 +132,9 @@ def thd(binary, params, folder):
     return rows, failures
 
 
-def comparison(gains, stops, run, corner="tt"):
+def comparison(gains, stops, run, corner="tt", name=None):
     """Lines of the model against the transistor figures of a signoff run folder, and whether all were there."""
-    lines = [f"Model against the transistors at {corner}, from {run}", "",
+    lines = [f"Model against the transistors at {corner}, from {name or run}", "",
              "| Figure | Model | Transistors | Model minus transistors |", "|---|---|---|---|"]
     complete = True
     transistor_gain = post.gain_points(run).get(corner)
@@ -165,6 +165,7 @@ def main():
     parser.add_argument("sweep", choices=["response", "thd"])
     parser.add_argument("--params", required=True, help="parameter file of the model bench at tt")
     parser.add_argument("--run", default="build/signoff/sc_lowpass/spec", help="signoff run folder")
+    parser.add_argument("--run-name", help="how the comparison names the run, instead of its folder")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--work", default="build/model_sweeps")
     args = parser.parse_args()
@@ -185,7 +186,7 @@ def main():
                 if frequency in gains else f"{frequency:g},failed,{float(capacitors.gain_db(frequency)):.4f}"
                 for frequency in RESPONSE_HZ]
         (out / "model_response.csv").write_text("frequency_hz,model_gain_db,ideal_gain_db\n" + "\n".join(rows) + "\n")
-        lines, complete = comparison(gains, stops, args.run)
+        lines, complete = comparison(gains, stops, args.run, name=args.run_name)
         lines += ["", f"Model parameters: {args.params}. Curve from single tones of {RESPONSE_MV} mV peak, the 1 kHz "
                   "gain as filter_1k takes it and the attenuation from two tones of 100 mV peak as filter_stop "
                   "takes it. Written by python3 -m sclp.model response."]

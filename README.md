@@ -55,60 +55,67 @@ The converter must sample vout only while p2 is high, because C7's top plate ope
 Results
 -------
 
-The table comes from `signoff run signoff/sc_lowpass.toml -j 8`, run on this machine on 2026-12-24 with sc_core
-extracted from its drawn layout (capacitances, `parasitics = "c"`) and the other blocks as schematics. The trim
-rows use the code that the trim program picked at each corner. The filter benches run at the reset code 1000.
+The table comes from the run of `.ci/run` on a clean clone with an empty HOME on this machine on 2026-12-24:
+`signoff run signoff/sc_lowpass.toml` with sc_core extracted from its drawn layout (capacitances,
+`parasitics = "c"`), the other blocks as schematics, and the logic rows from Icarus and OpenROAD. Its verdict
+was SIGNOFF PASS. The trim rows use the code that the trim program picked at each corner, and the filter
+benches run at the reset code 1000. signoff prints "on the schematic" for every transistor row, although
+sc_core runs extracted in each of them.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_tt: 1 kHz gain minus ideal, tt | within 0.3 dB | +0.007 dB | met |
-| gain_1k: the same, every corner | within 0.3 dB | +0.003 to +0.011 dB | met |
-| gain_1k_mismatch: 8 fixed-seed samples, tt | within 0.3 dB | +0.000 to +0.006 dB | met |
-| atten: 12, 14, 16, 19 kHz, every corner | at least 28 dB | 30.22 dB least (ff_hot, 19 kHz), all 12 runs finished | met |
-| atten_stretch | at least 30 dB | 30.22 dB least, same runs | stretch, met |
-| supply: tt, 1.2 V, 27 C, after trim | 1 to 20 uA | 10.18 uA (code 8) | met |
-| supply_stretch | at most 10 uA | 10.18 uA | stretch, missed (in signoff/pending) |
-| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 0.986 (ss, code 12), 0.990 uA (ff, code 4); ratio_idd_iref 6.46, 6.46 and 6.43 | met |
+| function_tt: 1 kHz gain minus ideal, tt | within 0.3 dB | +0.0074 dB | met |
+| gain_1k: the same, every corner | within 0.3 dB | +0.0035 (ss_cold) to +0.0126 dB (ff_hot) | met |
+| gain_1k_mismatch: 8 fixed-seed samples, tt | within 0.3 dB | +0.0018 to +0.0063 dB | met |
+| atten: 12, 14, 16, 19 kHz, every corner | at least 28 dB | 30.23 dB least (ff_hot, 19 kHz), all 12 runs finished | met |
+| atten_stretch | at least 30 dB | 30.23 dB least, same runs | stretch, met |
+| supply: tt, 1.2 V, 27 C, after trim | 1 to 20 uA | 9.93 uA (code 8) | met |
+| supply_stretch | at most 10 uA | 9.93 uA | stretch, met |
+| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 0.986 (ss, code 12), 0.990 uA (ff, code 4); ratio_idd_iref 6.217, 6.212 and 6.189 | met |
 | thd: 1 kHz, 250 mV peak, tt | at most -55 dBc | -98.5 dBc | met |
-| noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 105.2 uV, each phase folded on its own crossover | met |
-| pm_int1: both phases, every corner | at least 55 deg | 82.3 to 91.4 deg | met |
-| pm_int2: both phases, every corner | at least 55 deg | 75.8 to 91.1 deg | met |
+| noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 105.7 uV, each phase folded on its own crossover | met |
+| pm_int1: both phases, every corner | at least 55 deg | 82.2 to 91.9 deg | met |
+| pm_int2: both phases, every corner | at least 55 deg | 75.6 to 92.2 deg | met |
 | startup: vdd or en ramp, 1 us and 1 ms | at least 0.5 uA | 0.72 to 1.32 uA | met |
-| model_gain: model 1 kHz gain minus the transistors', every corner | within 0.2 dB | -0.018 to -0.008 dB (`signoff sim` of model at tt, ss_cold and ff_hot, extracted sc_core) | pending: the bench's own filter_1k at ss_cold stopped at its operating point in CI |
+| model_gain: the model's 1 kHz gain minus the transistors', every corner | within 0.2 dB | -0.0189 (ff_hot) to -0.0083 dB (ss_cold) | met |
+| ctrl_bench: failed checks | 0 | 0 | met |
+| ctrl_reset: outputs unknown after reset | 0 | 0 | met |
+| ctrl_setup: slow and fast, 5 % derate | at least 0 ns | 4.638 ns | met |
+| ctrl_hold: slow and fast, 5 % derate | at least 0 ns | 0.1005 ns | met |
+| ctrl_route: routing violations | 0 | 0 | met |
 
 Attenuation of each run (dB), from the same run:
 
 | Corner | 12 kHz | 14 kHz | 16 kHz | 19 kHz |
 |---|---|---|---|---|
-| tt | 30.56 | 54.76 | 34.30 | 30.29 |
-| ss_cold | 30.55 | 55.43 | 34.32 | 30.31 |
-| ff_hot | 30.65 | 53.68 | 34.18 | 30.22 |
+| tt | 30.56 | 54.87 | 34.31 | 30.30 |
+| ss_cold | 30.55 | 55.39 | 34.32 | 30.31 |
+| ff_hot | 30.65 | 53.77 | 34.19 | 30.23 |
 
-The rows of the control logic were run later, and their results are given under Control logic.
+The three planted faults fail their rows, as they must: the Miller capacitor drawn at a tenth of its length fails
+pm_int2, the OTA's second-stage source drawn at a tenth of its width fails thd, and the settle counter declared
+four bits wide fails ctrl_bench.
 
-The planted fault (the Miller capacitor drawn at a tenth of its length) fails pm_int2, as it must. The verdict of
-the run was SIGNOFF OPEN, with only the rows of the model and the control logic open, as listed in
-signoff/pending.
+`signoff run signoff/sc_core.toml` judges the drawn array by itself in the same run: the kit's DRC and signoff's
+LVS pass, and core_atten, the least attenuation that the two-phase charge equations give over the extracted
+capacitance matrix of each phase minus that of the counts, is -0.132 to -0.217 dB over tt, ss_cold and ff_hot
+against at least -0.3 dB, with the 1 kHz gain moved by +0.003 to +0.006 dB. The virtual-ground islands load
+their OTAs with 274.6 to 280.8 fF (vg2, phase 1) and 177.6 to 183.9 fF (vg1, phase 2). Its planted layout slip
+(a dropped TopVia2) fails LVS. The verdict was SIGNOFF PASS.
 
-`signoff run signoff/sc_core.toml` judges the drawn array by itself: the kit's DRC and signoff's LVS pass, and
-core_atten, the least attenuation that the two-phase charge equations give over the extracted capacitance
-matrix of each phase minus that of the counts, is -0.139 to -0.226 dB over tt, ss_cold and ff_hot against at
-least -0.3 dB, with the 1 kHz gain moved by +0.003 to +0.005 dB. Its planted layout slip (a dropped TopVia2)
-fails LVS. The verdict was SIGNOFF PASS.
+`doc/response.png` (the ideal response of the counts with the stopband points of the runs) and
+`doc/samples_1k.png` (vin and the converter's samples at tt) are drawn by `python3 -m sclp.plots` from the same
+run's folder, and `doc/sc_core_layout.png` from the GDS by `python3 -m layout.picture`.
 
-The figures of the two plots come from the run of signoff/sc_lowpass.toml that `.ci/run` made on a fresh clone on the same day, with the same figures: `doc/response.png` (the ideal response of the
-counts with the stopband points of the runs) and `doc/samples_1k.png` (vin and the converter's samples at tt),
-both made by `python3 -m sclp.plots` from the run's folder. `doc/sc_core_layout.png` is drawn from the GDS by
-`python3 -m layout.picture`.
+signoff/pending lists every figure not yet met and every part not yet built, and CI prints it. It is empty.
 
-Figures that no row judges yet, and rows not built yet, are listed in `signoff/pending`, which CI prints.
-
-Bench run times: each run is single-threaded. On the extracted array each filter_1k and filter_stop run took
-120 to 151 s of CPU, with the breakpoint windows after each clk edge counted (145,000 to 166,000 Newton
-iterations a run). The whole run of signoff/sc_lowpass.toml took 7.5 minutes of wall time and 55 minutes of CPU
-on 8 cores, and `.ci/run` on a fresh clone with an empty HOME took 9 minutes 46 seconds of wall time
-(66 minutes of CPU), with the same figures. Earlier schematic runs timed by wall clock gave trim 51 to 59 s (five macro transients, which share
-the breakpoints), ota_loop 1 to 13 s, noise 3 s and bias_startup 2 to 4 s.
+Run times: each ngspice run is single-threaded. On the extracted array each filter_1k and filter_stop run took
+144 to 206 s of CPU (ngspice's transient analysis time) with the breakpoint windows after each clk edge
+counted, 146,000 to 164,000 Newton iterations a run. An earlier run of the same benches gave 145,000 to 166,000
+iterations in 120 to 151 s. Eight filter_1k runs (180.6 to 205.6 s) exceed the plan's budget of 3 minutes a
+long run, which signoff/pending lists, while the whole run stays inside its 30 minutes.
+`.ci/run` took 15 minutes 58 seconds of wall time and 86 minutes of CPU on 8 cores, the three fault runs
+162 s of it.
 
 Tools
 -----
@@ -282,17 +289,29 @@ model.params in its run folder:
 
 The bench then runs the model at 1 kHz and 250 mV peak, reduces vin at the falling clk edges and vout at the
 rising ones with the sine fit of filter_1k, runs bench/filter_1k.sp itself on the same netlist, and prints
-gain_diff_db, the model's gain minus the transistors'. Every held deck and this filter_1k run carry a shunt of
-1 pA/V on every node, because their operating points do not converge without it (Design notes, Operating
-point of the held filter). The bench takes about @BENCH_TIME@ of CPU at each corner, most of it the filter_1k run.
+gain_diff_db, the model's gain minus the transistors'. Every held deck carries a shunt of 1 pA/V on every node,
+because its operating point does not converge without it, and the filter_1k run is the row's deck as it stands
+(Design notes, Operating point of the held filter). Its filter_1k run took 137 to 157 s of CPU at the three
+corners, most of the bench's time.
+
+The figures below are from the signoff run of .ci/run on a clean clone on 2026-12-24, sc_core extracted.
 
 | Corner | Model (dB) | Transistors (dB) | gain_diff_db | Crossovers, OTA1 p1, p2, OTA2 p1, p2 (kHz) | Slew, rise and fall (V/us) |
 |---|---|---|---|---|---|
-@CORNER_ROWS@
+| tt | -0.8565 | -0.8437 | -0.0128 | 464.9, 287.9, 295.5, 564.9 | OTA1 0.236, 0.237; OTA2 0.188, 0.227 |
+| ss_cold | -0.8559 | -0.8476 | -0.0083 | 373.8, 228.0, 236.0, 443.6 | OTA1 0.158, 0.158; OTA2 0.129, 0.151 |
+| ff_hot | -0.8574 | -0.8385 | -0.0189 | 544.8, 345.6, 350.2, 666.9 | OTA1 0.326, 0.333; OTA2 0.250, 0.314 |
 
-At tt the model gives, against the full run's transistor figures (`make model-response`, doc/model_response.txt):
+At tt the model gives, against the transistor figures of the same run (`make model-response`,
+doc/model_response.txt):
 
-@RESPONSE_ROWS@
+| Figure | Model | Transistors | Model minus transistors |
+|---|---|---|---|
+| 1 kHz gain, 250 mV peak (dB) | -0.857 | -0.844 | -0.013 |
+| attenuation at 12 kHz (dB) | 30.28 | 30.56 | -0.27 |
+| attenuation at 14 kHz (dB) | 53.54 | 54.87 | -1.32 |
+| attenuation at 16 kHz (dB) | 34.59 | 34.31 | +0.28 |
+| attenuation at 19 kHz (dB) | 30.44 | 30.30 | +0.14 |
 
 The model has none of the switches' charge injection, the couplings of the array beyond C1 to C7 or the
 converter's load, so its stopband figures are an estimate. The plots doc/model_response.png and doc/model_thd.png
