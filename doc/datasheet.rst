@@ -175,6 +175,178 @@ start with both integrators at agnd, and ctrl_bench fits the model's output from
 (within 0.1 dB of the counts' gain at 1 kHz). While en is low the reference is off, the clock generator holds
 phase 2, and the model's vout sits at agnd.
 
+Electrical characteristics
+--------------------------
+
+Every figure below is from the run of ``.ci/run`` on a clean clone on 2026-12-24 (``signoff run
+signoff/sc_lowpass.toml``, SIGNOFF PASS). "Extracted array" means sc_core extracted from its layout
+(capacitances) with bias_ref, the OTAs and clkgen as schematics with estimated wire loads. Least and greatest
+are taken over the corners and samples of the row. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+-20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The gain rows are taken against the counts'
+response (-0.851 dB at 1 kHz), and the filter benches run at the reset code 1000.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 14 9 9 20
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Least
+     - Greatest
+     - Bench, source
+   * - 1 kHz gain minus the counts' response, tt (function_tt)
+     - 250 mV peak
+     - -0.3 to 0.3 dB
+     - +0.0074
+     - +0.0074
+     - filter_1k, extracted array
+   * - 1 kHz gain minus the counts' response (gain_1k)
+     - 250 mV peak, tt, ss_cold, ff_hot
+     - -0.3 to 0.3 dB
+     - +0.0035
+     - +0.0126
+     - filter_1k, extracted array
+   * - 1 kHz gain minus the counts' response, mismatch (gain_1k_mismatch)
+     - 8 fixed-seed samples, tt
+     - -0.3 to 0.3 dB
+     - +0.0018
+     - +0.0063
+     - filter_1k, extracted array
+   * - attenuation against the 1 kHz gain (atten)
+     - 12, 14, 16 and 19 kHz, 100 mV peak each, every corner
+     - at least 28 dB
+     - 30.23
+     - 55.39
+     - filter_stop, extracted array
+   * - attenuation, stretch (atten_stretch)
+     - as atten
+     - at least 30 dB
+     - 30.23
+     - 55.39
+     - filter_stop, extracted array
+   * - supply current after trim (supply)
+     - tt, 1.2 V, 27 C
+     - 1 to 20 uA
+     - 9.93
+     - 9.93
+     - trim, extracted array
+   * - supply current after trim, stretch (supply_stretch)
+     - tt, 1.2 V, 27 C
+     - at most 10 uA
+     - 9.93
+     - 9.93
+     - trim, extracted array
+   * - I_REF after trim (ref_trim)
+     - 27 C, 1.2 V, tt, ss, ff
+     - 0.95 to 1.05 uA
+     - 0.986
+     - 0.997
+     - trim, extracted array
+   * - THD (thd)
+     - 1 kHz, 250 mV peak, tt
+     - at most -55 dBc
+     - -98.5
+     - -98.5
+     - filter_1k, extracted array
+   * - output noise, 0 to 4 kHz (noise, estimate)
+     - ss, 1.08 V, 85 C
+     - at most 250 uV
+     - 105.7
+     - 105.7
+     - noise, extracted array
+   * - phase margin of OTA1 (pm_int1)
+     - real load, both phases, every corner
+     - at least 55 deg
+     - 82.2
+     - 91.9
+     - ota_loop, extracted array
+   * - phase margin of OTA2 (pm_int2)
+     - real load, both phases, every corner
+     - at least 55 deg
+     - 75.6
+     - 92.2
+     - ota_loop, extracted array
+   * - I_REF after start-up (startup)
+     - vdd or en ramp of 1 us or 1 ms, every corner
+     - at least 0.5 uA
+     - 0.72
+     - 1.32
+     - bias_startup, schematic
+   * - model's 1 kHz gain minus the transistors' (model_gain)
+     - 250 mV peak, every corner
+     - -0.2 to 0.2 dB
+     - -0.0189
+     - -0.0083
+     - model, its parameters and filter_1k on the extracted array
+   * - failed checks of ctrl_bench (ctrl_bench)
+     -
+     - 0
+     - 0
+     - 0
+     - ctrl_bench, logic and model
+   * - outputs unknown after reset (ctrl_reset)
+     -
+     - 0
+     - 0
+     - 0
+     - ctrl_reset, logic
+   * - setup slack (ctrl_setup)
+     - slow and fast libraries, 5 % derate
+     - at least 0 ns
+     - 4.638
+     - 4.854
+     - ctrl_flow, routed logic
+   * - hold slack (ctrl_hold)
+     - slow and fast libraries, 5 % derate
+     - at least 0 ns
+     - 0.1005
+     - 0.305
+     - ctrl_flow, routed logic
+   * - routing violations (ctrl_route)
+     -
+     - 0
+     - 0
+     - 0
+     - ctrl_flow, routed logic
+
+ctrl_setup and ctrl_hold come from one run of the flow, which prints the worse corner of each; the slow and fast
+figures (4.638 and 4.854 ns of setup slack, 0.305 and 0.1005 ns of hold slack) are from ``make ctrl`` on the same
+logic. The noise row is an estimate, because ngspice has no periodic noise analysis: the kT/C noise of each
+switched capacitor through its noise gain (41.1 uV) and each OTA's noise from .noise in the held phases, folded
+on its own crossover (OTA1 75.9 uV, OTA2 61.0 uV).
+
+Attenuation of each run (dB), filter_stop on the extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 12 kHz
+     - 14 kHz
+     - 16 kHz
+     - 19 kHz
+   * - tt
+     - 30.56
+     - 54.87
+     - 34.31
+     - 30.30
+   * - ss_cold
+     - 30.55
+     - 55.39
+     - 34.32
+     - 30.31
+   * - ff_hot
+     - 30.65
+     - 53.77
+     - 34.19
+     - 30.23
+
+.. figure:: response.png
+   :width: 80 %
+
+   The counts' ideal sampled response with the stopband points of filter_stop at every corner (extracted array).
+
 Reference and trim
 ------------------
 
@@ -251,6 +423,92 @@ with a message and prints no code when the readings cannot come from the macro:
      - the macro gives 2.3 (ss) to 2.9 uA (ff), so the unit or the range is wrong
    * - a prediction outside codes 0 to 15
      - the reference cannot be trimmed to 1 uA
+
+Real-number model
+-----------------
+
+model/sc_lowpass_model.sv is a real-number SystemVerilog model of the macro for chip-level simulation in Icarus
+(``iverilog -g2012``). It follows the charge of each virtual-ground island from phase to phase, with each OTA's
+DC gain as a function of its output voltage, its settling in each phase from its unity-gain frequency and that
+phase's feedback factor, its slew rate, and each capacitor's ratio error and the islands' parasitic
+capacitance. Its ports are clk, en and trim[3:0] as logic and vin and vout as real. The parameter file is read
+from ``+params=FILE``, and a missing file, a missing, unknown or repeated name, or a value that is not a finite
+number stops the simulation. model/nominal.params holds ideal capacitors and nominal OTA figures. The model bench
+writes a file at each corner from runs of the blocks on the extracted array.
+
+The model's 1 kHz gain minus the transistors' is -0.0128 dB at tt, -0.0083 dB at ss_cold and -0.0189 dB at ff_hot
+(model_gain, the same run as the table above). At tt its response from 100 Hz to 19 kHz (``make model-response``,
+single tones of 100 mV peak) compares with the transistors' figures of that run as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Model minus transistors
+   * - 1 kHz gain, 250 mV peak (dB)
+     - -0.857
+     - -0.844
+     - -0.013
+   * - attenuation at 12 kHz (dB)
+     - 30.28
+     - 30.56
+     - -0.27
+   * - attenuation at 14 kHz (dB)
+     - 53.54
+     - 54.87
+     - -1.32
+   * - attenuation at 16 kHz (dB)
+     - 34.59
+     - 34.31
+     - +0.28
+   * - attenuation at 19 kHz (dB)
+     - 30.44
+     - 30.30
+     - +0.14
+
+The model has no charge injection of the switches, no couplings of the array beyond C1 to C7 and no converter
+load, so its stopband figures are an estimate, and the depth of the notch at 14 kHz differs most.
+
+.. figure:: model_response.png
+   :width: 80 %
+
+   Response of the model with the tt parameters of the model bench, against the counts' ideal response and the
+   transistors' points at tt (make model-response).
+
+THD at 1 kHz against the input amplitude, model with the tt parameters (``make model-thd``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (mV peak)
+     - 50
+     - 100
+     - 150
+     - 200
+     - 250
+     - 300
+     - 350
+     - 400
+   * - THD (dBc)
+     - -108.3
+     - -107.6
+     - -106.6
+     - -104.6
+     - -94.1
+     - -81.0
+     - -67.5
+     - -56.8
+
+The transistors give -98.5 dBc at 250 mV peak (thd). Above 250 mV the outputs swing below 0.25 V, where the OTAs'
+DC gain falls (87 dB at 0.25 V and 53 dB at 0.1 V in the tt parameters), and the distortion rises by 11 to 14 dB
+every 50 mV.
+
+.. figure:: model_thd.png
+   :width: 80 %
+
+   THD of the model at 1 kHz against amplitude, with the transistors' point at 250 mV (make model-thd).
 
 Area
 ----
