@@ -390,7 +390,7 @@ from ``signoff sim signoff/sc_lowpass.toml bias_trim --corner tt,ss_cold,ff_hot 
 
 The untrimmed spread is -14.6 to +14.7 % over the corners and samples, and the trimmed spread is -2.2 to
 +2.6 %. The macro's rise in supply current over that of I_REF from code 0 to code 15 spans 6.15 to 6.28 over the
-samples, against the 6.21 that the trim program assumes, and that difference sets most of the trimmed spread.
+samples, against the 6.21 that the trim program assumes.
 
 Trim procedure
 ~~~~~~~~~~~~~~
