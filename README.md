@@ -111,9 +111,10 @@ signoff/pending lists every figure not yet met and every part not yet built, and
 
 Run times: each ngspice run is single-threaded. On the extracted array each filter_1k and filter_stop run took
 144 to 206 s of CPU (ngspice's transient analysis time) with the breakpoint windows after each clk edge
-counted, 146,000 to 164,000 Newton iterations a run. An earlier run of the same benches gave 145,000 to 166,000
-iterations in 120 to 151 s. Eight filter_1k runs (180.6 to 205.6 s) exceed the plan's budget of 3 minutes a
-long run, which signoff/pending lists, while the whole run stays inside its 30 minutes.
+counted, 146,000 to 164,000 Newton iterations a run. The same filter_1k run at tt took 182.5 s there, with eight
+runs sharing the machine, and 145.9 s alone (`signoff sim signoff/sc_lowpass.toml filter_1k --corner tt
+--samples 0 -j 1`), both with exactly 148,012 iterations. The time of a run thus depends on the machine's load,
+and its work is given by the count.
 `.ci/run` took 15 minutes 58 seconds of wall time and 86 minutes of CPU on 8 cores, the three fault runs
 162 s of it.
 
