@@ -15,6 +15,16 @@ from . import capacitors, post
 RUN = Path("build/signoff/sc_lowpass/spec")
 
 
+def finish(figure, axis, out, xlabel, ylabel, title, legend_loc="best"):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, loc=legend_loc)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def response_plot(out, run):
     frequency = np.linspace(100, 19e3, 800)
     gain = capacitors.gain_db(frequency)
@@ -26,14 +36,8 @@ def response_plot(out, run):
         axis.plot([f / 1e3 for f, _ in points], [reference - a for _, a in points], "o",
                   label=f"transistors, {corner}, sc_core extracted")
     axis.axhline(reference - 28, color="grey", linestyle=":", label="28 dB below the 1 kHz gain")
-    axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("gain (dB)")
     axis.set_ylim(-70, 5)
-    axis.set_title("signoff run signoff/sc_lowpass.toml", fontsize=8)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, out, "frequency (kHz)", "gain (dB)", "signoff run signoff/sc_lowpass.toml", "lower left")
 
 
 def samples_plot(out, data):
@@ -41,13 +45,8 @@ def samples_plot(out, data):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(falling * 1e3, vin, ".", label="vin at the falling clk edges")
     axis.plot(rising * 1e3, output, ".", label="converter samples of vout")
-    axis.set_xlabel("time (ms)")
-    axis.set_ylabel("voltage (V)")
-    axis.set_title("filter_1k at tt, signoff run signoff/sc_lowpass.toml, sc_core extracted", fontsize=8)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, out, "time (ms)", "voltage (V)",
+           "filter_1k at tt, signoff run signoff/sc_lowpass.toml, sc_core extracted")
 
 
 def read_csv(path, columns):
@@ -81,32 +80,21 @@ def model_response_plot(out, table, run=None):
             # filter_stop gives attenuation against 1 kHz, so its points hang from the filter_1k gain
             axis.plot([f / 1e3 for f, _ in stops], [gain - a for _, a in stops], "o", color="C3",
                       label="transistors, tt, filter_stop")
-    axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("gain (dB)")
     axis.set_ylim(-70, 5)
-    axis.set_title("real-number model in Icarus, make model-response", fontsize=8)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, out, "frequency (kHz)", "gain (dB)", "real-number model in Icarus, make model-response",
+           "lower left")
 
 
 def model_thd_plot(out, table, run=None):
     rows = read_csv(table, ["amplitude_mv", "gain_db", "thd_dbc"])
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(rows[:, 0], rows[:, 2], "o-", label="model, tt parameters, 1 kHz")
-    transistors = None if run is None else post.logged_figure(Path(run, "filter_1k/tt/post.log"), "thd_dbc") \
-        if Path(run, "filter_1k/tt/post.log").is_file() else None
+    log = None if run is None else Path(run, "filter_1k/tt/post.log")
+    transistors = post.logged_figure(log, "thd_dbc") if log is not None and log.is_file() else None
     if transistors is not None:
         axis.plot([250], [transistors], "s", color="C3", label="transistors, tt, filter_1k")
     axis.axhline(-55, color="grey", linestyle=":", label="-55 dBc")
-    axis.set_xlabel("input amplitude (mV peak)")
-    axis.set_ylabel("THD (dBc)")
-    axis.set_title("real-number model in Icarus, make model-thd", fontsize=8)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, out, "input amplitude (mV peak)", "THD (dBc)", "real-number model in Icarus, make model-thd")
 
 
 def main():
