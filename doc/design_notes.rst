@@ -193,6 +193,13 @@ Virtual-ground islands above their load budget
    unchanged (top7 to vg2 1.45 fF, u1 to vg2 2.26 fF), DRC clean, LVS matched, and the project's rule script
    passing.
 
+Fault patches after a change beside them
+   The Metal5 joins changed the lines around the dropped TopVia2, and the halved cascode bias changed the lines
+   after the second-stage source, so `git apply --check` refused dropped_topvia2.patch and the context of
+   second_stage_current_slip.patch no longer matched. Both patches were made again from the new files with the
+   same one-line slip and the same first lines, and the fault run of each configuration still fails its row
+   (lvs and thd).
+
 Wide-metal spacing found nothing
    The first rule script measured no neighbour beside any wide line, because KLayout's two-layer separation
    check is shielded by default and the wide part's own edges hid every neighbour. The check is unshielded
