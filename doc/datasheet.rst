@@ -121,11 +121,12 @@ connects before that plate has opened and reads about 9 mV low. The macro's benc
      - Value
      - Source
    * - phase edge after the clk edge that starts it
-     - at most 364 ns (ss_cold), 263 ns (tt), 212 ns (ff_hot)
-     - filter benches, schematic
+     - at most 354.9 ns (ss_cold), 256.6 ns (tt), 207.6 ns (ff_hot)
+     - filter_1k and filter_stop in the run of the electrical characteristics, sc_core extracted
    * - non-overlap of p1 and p2
-     - at least 100 ns at every corner
-     - clkgen_timing
+     - 187 to 267 ns at the four crossings, 158 ns at ff_hot
+     - clkgen_timing on the schematic, by ``make crossings`` and when clkgen's delay node was sized (design
+       notes)
 
 Control logic
 -------------
