@@ -68,7 +68,8 @@ section 5.2.5, "Switched-capacitor filters", with an inverting sign.
 
 The counts were chosen to maximize the least attenuation at 12, 14, 16 and 19 kHz. Their ideal 1 kHz gain is
 -0.851 dB, 0.062 dB below the -0.789 dB of the specified capacitors, with 1.050 dB of passband ripple to 4 kHz
-(1.002 dB for the specified values) and 30.45 dB of least attenuation (30.14 dB). Every gain figure below is
+(1.002 dB for the specified values) and 30.45 dB of least attenuation (30.14 dB), all from H(z) above as
+sclp/capacitors.py evaluates it, with no simulation. Every gain figure below is
 taken against the response of the counts.
 
 Pins
