@@ -116,7 +116,8 @@ runs sharing the machine, and 145.9 s alone (`signoff sim signoff/sc_lowpass.tom
 --samples 0 -j 1`), both with exactly 148,012 iterations. The time of a run thus depends on the machine's load,
 and its work is given by the count.
 `.ci/run` took 15 minutes 58 seconds of wall time and 86 minutes of CPU on 8 cores, the three fault runs
-162 s of it.
+162 s of it. A second run of `.ci/run` on a clean clone after the plotting code was tidied, with the locked limits beside it so
+that signoff's lock check compared them (PASS), gave the same tables in 16 minutes 40 seconds.
 
 Tools
 -----
