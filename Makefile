@@ -1,61 +1,73 @@
-PYTHON ?= python3
 CONFIG := signoff/sc_lowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# python environment
+# Python steps and the benches that signoff starts take python3 from build/venv, because a distribution's
+# own Python refuses pip. The environment is made from the first python3 on the caller's PATH.
+VENV := $(CURDIR)/build/venv
+VENV_READY := $(VENV)/requirements.txt
+PYTHON := $(VENV)/bin/python3
+CALLER_PATH := $(PATH)
+export PATH := $(VENV)/bin:$(PATH)
+
 .PHONY: deps tables core check-core unit layout rules signoff test filter crossings spread clean
 
-deps:
+deps: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	PATH='$(CALLER_PATH)' python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 # sizing tables from ngspice sweeps
-tables:
+tables: deps
 	$(PYTHON) -m sclp.gmid --out build/tables
 	$(PYTHON) -m sclp.delay_tables
 
 # unit capacitors of sc_core from the counts table
-core:
+core: deps
 	$(PYTHON) -m sclp.capacitors
 
-check-core:
+check-core: deps
 	$(PYTHON) -m sclp.capacitors --check
 
 .PHONY: held check-held ota-ac ota-noise clkgen-timing c7-charge ctrl
 CORNER ?= tt
 
 # top level of the loop and noise benches, with its loop breaks
-held:
+held: deps
 	$(PYTHON) -m sclp.held
 
-check-held:
+check-held: deps
 	$(PYTHON) -m sclp.held --check
 
 # design benches that no row judges, at one corner (make ota-ac CORNER=ss_cold)
-ota-ac ota-noise clkgen-timing:
+ota-ac ota-noise clkgen-timing: deps
 	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) -j 1 --out build/$(subst -,_,$@)
 
-c7-charge:
+c7-charge: deps
 	signoff sim $(CONFIG) c7_charge --corner $(CORNER) --at vsig=0.2,0.25,0.3,0.35,0.4,0.45,0.5,0.55,0.6,0.65,0.7 \
 		-j 2 --out build/c7_charge
 
 # the control logic's reset test, bench and OpenROAD flow
-ctrl:
+ctrl: deps
 	signoff sim $(CONFIG) ctrl_reset ctrl_bench ctrl_flow --corner tt -j 1 --out build/ctrl
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # sc_core drawn from the counts table, and the rules that the kit's deck leaves out
-layout:
+layout: deps
 	$(PYTHON) -m layout.sc_core --out build/layout/sc_core.gds
 
 rules: layout
 	$(PYTHON) -m layout.rules build/layout/sc_core.gds
 
-signoff:
+signoff: deps
 	signoff run $(CONFIG)
 
 # the project's test command, as run by CI
-test: tables check-core unit layout rules
+test: deps tables check-core unit layout rules
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -84,13 +96,13 @@ spread: deps
 MODEL_PARAMS := build/model_tt/spec/model/tt/model.params
 RUN ?= build/signoff/sc_lowpass/spec
 
-$(MODEL_PARAMS):
+$(MODEL_PARAMS): | deps
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model_tt
 
-model-response: $(MODEL_PARAMS)
+model-response: deps $(MODEL_PARAMS)
 	$(PYTHON) -m sclp.model response --params $(MODEL_PARAMS) --run $(RUN) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
-model-thd: $(MODEL_PARAMS)
+model-thd: deps $(MODEL_PARAMS)
 	$(PYTHON) -m sclp.model thd --params $(MODEL_PARAMS)
 
 clean:
