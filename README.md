@@ -128,6 +128,11 @@ with its built-in read_slang, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME`
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
+`make deps` makes a virtual environment in build/venv from the first python3 on PATH and installs
+requirements.txt into it (Debian ships venv in the python3-venv package). Every make target that runs Python or
+signoff depends on it and puts build/venv/bin first on PATH, which the posts and command benches that signoff
+starts inherit. signoff run by hand needs that folder first on PATH as well.
+
 Two commands cover the work:
 
 | Command | What it does |
