@@ -266,3 +266,94 @@ Bottom plates joined in Metal5
    layout plan (top7, top6 and u1 into vg2) keep their figures. Covered by core_charge at tt, ss_cold and
    ff_hot (islands 274.6 to 280.8 fF and 177.6 to 183.9 fF against 0.3 pF), the kit's DRC, signoff's LVS and
    the project's rule script.
+
+Whole macro and second clock rate
+---------------------------------
+
+The landed macro was then read as a new user meets it, through ``.ci/run`` on a clean clone and filter runs at
+conditions that no row names, and the plan's sections on the second clock rate and on drawing the other blocks
+were read by one reviewer who checked the half-rate figures with short ngspice runs. Figures in the failing
+cases are the review's. The covering benches below had not been run when the table was written, except where a
+cell says so, and their figures are added as the runs are made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ready followed the half pin while the chip switched clk by itself. half changed on the third edge of
+       the new clock, 100 to 150 us after half_req, with ready still high, so the converter took three samples
+       38, 10 and 8 mV off the new steady state as valid. The other way, the OTAs ran at half current on a
+       40 kHz clock for up to three edges.
+     - serious
+     - sc_ctrl runs on the chip's 40 kHz clock and makes the macro's clock, divided by two with half high.
+       The clock switch, the half pin and the fall of ready happen on one edge at a period boundary, and ready
+       rises 64 periods of the macro's clock later.
+     - ctrl_bench, with rate switches both ways and trim writes before, during and after each; ctrl_reset;
+       ctrl_flow with the divided clock as a generated clock
+   * - U2
+     - With sc_ctrl on a 20 kHz clock, trim_d was sampled 50 to 150 us after trim_we rose, past the 75 us hold.
+       A trimmed 1100 replaced by 0000 gives 0.69 uA at ss, outside ref_trim.
+     - serious
+     - The logic never leaves the 40 kHz clock (U1), so the write rule stays three periods of that clock at
+       either rate.
+     - ctrl_bench, with writes at the half rate and across each rate switch
+   * - U3
+     - The half-rate supply budget left out the trim arrays, each of which always draws its 42 units (1.2 uA)
+       to an output or the dump. The held filter at tt drew 9.81 uA at full rate and 6.66 uA with the OTA
+       branches halved.
+     - minor, printed only
+     - A budget of 7 uA at the half rate: core and trim arrays 3.5 uA, OTA branches 3.1 uA, clock 0.06 uA.
+     - the supply figure of the half-rate supply bench at tt, printed
+   * - U4
+     - Capacitance-only extraction leaves every DC figure of bias_ref as the schematic's, so its own row would
+       pass I_REF at code 8 with ib1's trim units all in one half of the array and ib2's in the other.
+     - minor
+     - Open, because bias_ref is not drawn yet. Its layout script will assert the centroid of each trim group,
+       and the block's row will be start-up at ss_cold with the 1 ms supply ramp on the extracted reference.
+     - open; the layout script's centroid assertion of each trim group and the block's start-up row on the
+       extracted bias_ref will cover it
+   * - M1
+     - ``.ci/run`` and ``make deps`` installed the Python packages into the first python3 on PATH. With only
+       the distribution's own Python there (3.11 or later, externally managed, as /usr/bin/python3 3.13 is on
+       this machine), pip refused and ``.ci/run`` exited 1 before any test.
+     - serious on a user's machine
+     - ``make deps`` makes a virtual environment in build/venv from the first python3 on PATH and installs
+       requirements.txt into it. Every Python step of the Makefile and of ``.ci/run`` runs from it. The
+       Makefile exports PATH with build/venv/bin first, so the posts and command benches that signoff starts
+       take the same python3. ``.ci/run`` installs python3-venv where venv or ensurepip is missing.
+     - ``.ci/run`` with a minimal PATH. ``make deps``, ``make tables``, ``make unit`` (173 passed) and
+       ``make clkgen-timing`` at tt passed in a clean clone with /usr/bin/python3 first on a minimal PATH and
+       an empty HOME, on 2026-12-24.
+   * - M2
+     - The specification's second clock rate had no bench, row or pending entry, while signoff/pending was
+       empty.
+     - serious
+     - Five locked rows at 20 kHz with half high: gain_half_rate, atten_half_rate, thd_half_rate,
+       pm_int1_half_rate and pm_int2_half_rate. Each stands in signoff/pending until met.
+     - the full ``signoff run`` of signoff/sc_lowpass.toml
+   * - M3
+     - The model's THD against amplitude parts from the transistors' above 300 mV. At tt and 350 mV peak the
+       model gave -67.5 dBc and the transistor filter -86.5 dBc.
+     - serious for the model's record
+     - A make target outside CI compares the model's THD with transistor filter runs at 150, 250 and 350 mV
+       peak at tt, with its results committed. The model is mended where the two part.
+     - that make target and its committed results
+   * - M4
+     - The filter posts settled and fitted over windows given in seconds. At 20 kHz a 0.75 ms settle left the
+       start transient in the fit and gave -66.5 dBc, against -98.4 dBc after 1.75 ms on the same run,
+       because the transient decays per clock period.
+     - hides the half-rate THD
+     - The settle and fit windows of the filter post are counted in clock periods.
+     - tests of the post at 40 and 20 kHz on a signal with a decaying start
+   * - M5
+     - The power-down current was stated nowhere. With en low and the clock running it was 7.4 nA at tt and
+       251 nA at ff_hot.
+     - minor
+     - A power_down bench at every corner, and a figure in the datasheet.
+     - power_down at every corner
