@@ -19,11 +19,11 @@ rt0 0 trim0 10k
 
 xdut vddref 0 en trim0 trim1 trim2 trim3 ib1 ib2 bias_ref
 
-* both otas as loads, inputs at agnd
+* both otas as loads at full rate, inputs at agnd
 vreference reference 0 {vagnd}
 rreference reference agnd 1k
-xload1 vdd 0 agnd agnd out1 nd1 ota
-xload2 vdd 0 agnd agnd out2 nd2 ota
+xload1 vdd 0 agnd agnd out1 nd1 0 ota
+xload2 vdd 0 agnd agnd out2 nd2 0 ota
 cload1 out1 0 7p
 cload2 out2 0 10p
 vm1 nd1 ib1 0

@@ -1,16 +1,19 @@
-* supplies and pins
+* supplies and pins, full rate with half low unless a bench sets its own
+.param half=0 period=25u
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vreference reference 0 {vagnd}
 rreference reference agnd 1k
 * clk starts high, so the operating point is taken in phase 1, where no plate floats
-vclock clock 0 pulse({vdd} 0 12.5u 5n 5n 12.495u 25u)
+vclock clock 0 pulse({vdd} 0 {period / 2} 5n 5n {period / 2 - 5n} {period})
 rclock clock clk 500
 * phase 1 at the clkgen outputs: without it the operating point of its latch and delay chain fell back on a
 * transient one at ss_cold
 .nodeset v(xdut.p1)={vdd} v(p2)=0
 venable enable 0 {vdd}
 renable enable en 10k
+vhalf half_level 0 {vdd * half}
+rhalf half_level half 10k
 vtrim3 level3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vtrim2 level2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vtrim1 level1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
@@ -26,31 +29,31 @@ rsignal signal vin 1k
 * has no Newton limiting, then diverges. The corners sit 2.5 ns off the clk corners, because breakpoints that
 * coincide with them do not help. The window holds 1.4 times the chain that the ss delay tables give
 * (sclp/breakpoints.py).
-vbreak0 break0 0 pulse(0 1 12502.5n 20n 20n 20n 12.5u)
+vbreak0 break0 0 pulse(0 1 {period / 2 + 2.5n} 20n 20n 20n {period / 2})
 rbreak0 break0 0 1meg
-vbreak1 break1 0 pulse(0 1 12582.5n 20n 20n 20n 12.5u)
+vbreak1 break1 0 pulse(0 1 {period / 2 + 82.5n} 20n 20n 20n {period / 2})
 rbreak1 break1 0 1meg
-vbreak2 break2 0 pulse(0 1 12662.5n 20n 20n 20n 12.5u)
+vbreak2 break2 0 pulse(0 1 {period / 2 + 162.5n} 20n 20n 20n {period / 2})
 rbreak2 break2 0 1meg
-vbreak3 break3 0 pulse(0 1 12742.5n 20n 20n 20n 12.5u)
+vbreak3 break3 0 pulse(0 1 {period / 2 + 242.5n} 20n 20n 20n {period / 2})
 rbreak3 break3 0 1meg
-vbreak4 break4 0 pulse(0 1 12822.5n 20n 20n 20n 12.5u)
+vbreak4 break4 0 pulse(0 1 {period / 2 + 322.5n} 20n 20n 20n {period / 2})
 rbreak4 break4 0 1meg
-vbreak5 break5 0 pulse(0 1 12902.5n 20n 20n 20n 12.5u)
+vbreak5 break5 0 pulse(0 1 {period / 2 + 402.5n} 20n 20n 20n {period / 2})
 rbreak5 break5 0 1meg
-vbreak6 break6 0 pulse(0 1 12982.5n 20n 20n 20n 12.5u)
+vbreak6 break6 0 pulse(0 1 {period / 2 + 482.5n} 20n 20n 20n {period / 2})
 rbreak6 break6 0 1meg
-vbreak7 break7 0 pulse(0 1 13062.5n 20n 20n 20n 12.5u)
+vbreak7 break7 0 pulse(0 1 {period / 2 + 562.5n} 20n 20n 20n {period / 2})
 rbreak7 break7 0 1meg
 
-xdut vdd vss agnd clk en trim0 trim1 trim2 trim3 vin vout p2 p2b sc_lowpass
+xdut vdd vss agnd clk en half trim0 trim1 trim2 trim3 vin vout p2 p2b sc_lowpass
 
 * converter: 2 pF that samples vout while p2 is high, holds, and is reset to agnd in mid phase 1
 xnsample vout p2 conv vss sg13_lv_nmos w=1u l=0.13u
 xpsample vout p2b conv vdd sg13_lv_pmos w=2u l=0.13u
-vreset reset_source 0 pulse(0 {vdd} 3u 5n 5n 6u 25u)
+vreset reset_source 0 pulse(0 {vdd} 3u 5n 5n 6u {period})
 rreset reset_source reset 500
-vresetb reset_b_source 0 pulse({vdd} 0 3u 5n 5n 6u 25u)
+vresetb reset_b_source 0 pulse({vdd} 0 3u 5n 5n 6u {period})
 rresetb reset_b_source reset_b 500
 xnreset conv reset agnd vss sg13_lv_nmos w=1u l=0.13u
 xpreset conv reset_b agnd vdd sg13_lv_pmos w=2u l=0.13u

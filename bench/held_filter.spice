@@ -2,7 +2,8 @@
 rdc1 u1 vg1 50meg noisy=0
 rdc2 vout vg2 50meg noisy=0
 
-* pins, clk held high for phase 1 and low for phase 2
+* pins, clk held high for phase 1 and low for phase 2, half low unless a bench sets it
+.param half=0
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vreference reference 0 {vagnd}
@@ -14,6 +15,8 @@ rclock clock clk 500
 .nodeset v(p1)={vdd * (2 - phase)} v(p2)={vdd * (phase - 1)}
 venable enable 0 {vdd}
 renable enable en 10k
+vhalf half_level 0 {vdd * half}
+rhalf half_level half 10k
 vhigh high 0 {vdd}
 rtrim3 high trim3 10k
 rtrim2 vss trim2 10k

@@ -1,5 +1,6 @@
 ota loop gain in a capacitive integrator loop
 .param loop=1
+.param half=0
 .param vout={vagnd}
 
 * loop 1 is the first integrator holding (feedback factor 0.93), loop 2 the second integrating (0.57)
@@ -14,9 +15,11 @@ vdd vdd 0 {vdd}
 vag agsrc 0 {vagnd}
 rag agsrc agnd 1k
 iref ib 0 1u
+vhalf half_level 0 {vdd * half}
+rhalf half_level half 10k
 
 * device under test
-xdut vdd 0 inp x out ib ota
+xdut vdd 0 inp x out ib half ota
 rin agnd inp 1k
 
 * loop break at the inverting gate; its dc value moves out to {vout}

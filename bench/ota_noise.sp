@@ -6,7 +6,7 @@ vag agnd 0 dc {vagnd} ac 1
 iref ib 0 1u
 
 * the source resistor is left noiseless so that only the ota is referred to the input
-xdut vdd 0 inp out out ib ota
+xdut vdd 0 inp out out ib 0 ota
 rin agnd inp 1k noisy=0
 xcl out 0 cap_cmim w={sqrt(cl/1.5e-3)} l={sqrt(cl/1.5e-3)}
 

@@ -1,10 +1,18 @@
-.subckt ota vdd vss inp inn out ib
+.subckt ota vdd vss inp inn out ib half
 
 * bias mirror, 0.5 uA per 4u/4u unit
 xmb ib ib vdd vdd sg13_lv_pmos w=8u l=4u ng=2
 xmt tail ib vdd vdd sg13_lv_pmos w=4u l=4u ng=1
 xm7 out ib vdd vdd sg13_lv_pmos w=20u l=4u ng=5
 xmcp vbc ib vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ; a quarter unit, 0.125 uA: the cascode gate draws nothing
+
+* half rate: two more units join the bias diode, so every branch carries half its current
+* the switch sits at the source, where its gate swings the whole supply whatever ib sits at; it drops under
+* 1 mv at 0.5 uA, so the added units take their share and the branches halve within 1 % at tt
+xmbh ib ib sh vdd sg13_lv_pmos w=8u l=4u ng=2
+xmsh sh halfb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xmhp halfb half vdd vdd sg13_lv_pmos w=0.5u l=1u ; static inverter, long for low leakage
+xmhn halfb half vss vss sg13_lv_nmos w=0.5u l=1u
 
 * cascode bias, 0.125 uA
 * the narrow long xmxb sets x near 3.5 ut, so xm6 and xm6c both stay saturated down to out = 0.2 v
@@ -40,4 +48,6 @@ cw5 s6 vss 2f
 cw6 x vss 1f
 cw7 vbc vss 3f
 cw8 ib vss 5f
+cw9 sh vss 1f
+cw10 halfb vss 1f
 .ends ota

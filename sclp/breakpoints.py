@@ -18,7 +18,7 @@ COUNT = 32
 WINDOW_S = STEP_S * (COUNT - 1)
 # an edge must leave one step before the window ends, because the phase drivers are still switching
 GUARD_S = STEP_S
-HALF_PERIOD_S = 12.5e-6
+PERIOD_S = 25e-6
 CLK_EDGE_S = 5e-9
 
 # the latest edge allowed must lie this many times beyond the gate chain at ss_cold
@@ -63,23 +63,35 @@ def offsets():
     return STEP_S * np.arange(COUNT)
 
 
-def deck_offsets(path=PINS):
-    """Breakpoint offsets that the pulse sources of the bench pins give, from the middle of a clk edge."""
+def pulse_value(field, period):
+    """A number with an optional unit, or {period / 2} with an optional added number, in seconds."""
     number = r"([-+]?[\d.]+(?:e[-+]?\d+)?)([munp]?)"
     scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    match = re.fullmatch(number, field, re.IGNORECASE)
+    if match:
+        return float(match.group(1)) * scale[match.group(2).lower()]
+    match = re.fullmatch(r"\{\s*period\s*/\s*2\s*(?:\+\s*" + number + r")?\s*\}", field, re.IGNORECASE)
+    if not match:
+        raise EdgeError(f"cannot read the pulse field '{field}'")
+    added = float(match.group(1)) * scale[match.group(2).lower()] if match.group(1) else 0.0
+    return period / 2 + added
+
+
+def deck_offsets(path=PINS, period=PERIOD_S):
+    """Breakpoint offsets that the pulse sources of the bench pins give at one clock period, from the middle of
+    a clk edge."""
     corners = []
     for line in Path(path).read_text().splitlines():
         match = re.match(r"^vbreak\w*\s+\S+\s+\S+\s+pulse\((.*)\)", line.strip(), re.IGNORECASE)
         if not match:
             continue
-        values = [float(value) * scale[unit.lower()]
-                  for value, unit in re.findall(number, match.group(1), re.IGNORECASE)]
-        if len(values) != 7:
+        fields = re.findall(r"\{[^}]*\}|[^\s{}]+", match.group(1))
+        if len(fields) != 7:
             raise EdgeError(f"{path}: cannot read the pulse of '{line.strip()}'")
-        _, _, delay, rise, fall, width, period = values
-        if abs(period - HALF_PERIOD_S) > 1e-12:
+        _, _, delay, rise, fall, width, repeat = (pulse_value(field, period) for field in fields)
+        if abs(repeat - period / 2) > 1e-12:
             raise EdgeError(f"{path}: '{line.strip()}' does not repeat every clk edge")
-        start = (delay - CLK_EDGE_S / 2) % HALF_PERIOD_S
+        start = (delay - CLK_EDGE_S / 2) % (period / 2)
         corners += [start, start + rise, start + rise + width, start + rise + width + fall]
     return np.sort(np.array(corners))
 

@@ -130,7 +130,7 @@ def test_crossover_is_read_from_the_log():
 def test_held_top_level_follows_the_product():
     assert held.HELD.read_text() == held.generate()
     text = held.generate()
-    assert "xota1 vdd vss agnd gate1 u1 ib1 ota" in text and "vbreak1 gate1 vg1" in text
+    assert "xota1 vdd vss agnd gate1 u1 ib1 half ota" in text and "vbreak1 gate1 vg1" in text
     assert "xdecouple agnd vss cap_cmim" in text
 
 
