@@ -37,6 +37,18 @@ c7-charge:
 	signoff sim $(CONFIG) c7_charge --corner $(CORNER) --at vsig=0.2,0.25,0.3,0.35,0.4,0.45,0.5,0.55,0.6,0.65,0.7 \
 		-j 2 --out build/c7_charge
 
+# half-rate figures for the datasheet, printed and judged by no row: the supply after the full-rate trim (tt by
+# default), the noise estimate at ss and 85 C, and the supply with en low at every corner
+.PHONY: half-rate-supply half-rate-noise power-down
+half-rate-supply:
+	signoff sim $(CONFIG) half_rate_supply --corner $(CORNER) -j 1 --out build/half_rate_supply
+
+half-rate-noise:
+	signoff sim $(CONFIG) half_rate_noise --corner ss_cold --at temp=85 -j 1 --out build/half_rate_noise
+
+power-down:
+	signoff sim $(CONFIG) power_down --corner tt,ss_cold,ff_hot -j 3 --out build/power_down
+
 # the control logic's reset test, bench and OpenROAD flow
 ctrl:
 	signoff sim $(CONFIG) ctrl_reset ctrl_bench ctrl_flow --corner tt -j 1 --out build/ctrl

@@ -7,7 +7,7 @@ vsignal signal 0 sin({vagnd} 0.25 1k 0)
 
 .control
 save v(clk) v(vin) v(conv) v(xdut.p1) v(p2)
-tran 0.5u 1.76m
+tran 0.5u 1.88m
 wrdata filter_1k.dat v(clk) v(vin) v(conv)
 wrdata phases.dat v(clk) v(xdut.p1) v(p2)
 rusage traniter tranpoints trantime

@@ -1,5 +1,5 @@
 * supplies and pins, full rate with half low unless a bench sets its own
-.param half=0 period=25u
+.param half=0 period=25u enabled=1
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vreference reference 0 {vagnd}
@@ -10,7 +10,7 @@ rclock clock clk 500
 * phase 1 at the clkgen outputs: without it the operating point of its latch and delay chain fell back on a
 * transient one at ss_cold
 .nodeset v(xdut.p1)={vdd} v(p2)=0
-venable enable 0 {vdd}
+venable enable 0 {vdd * enabled}
 renable enable en 10k
 vhalf half_level 0 {vdd * half}
 rhalf half_level half 10k

@@ -19,8 +19,8 @@ xms3 ns enb nsu vdd sg13_lv_pmos w=0.15u l=100u ; weak pull-up, about 30 na with
 xms4 nsu enb vdd vdd sg13_lv_pmos w=0.15u l=100u ; second half of the pull-up
 
 * power-down
-xmi1 enb en vdd vdd sg13_lv_pmos w=0.5u l=1u ; enable inverter, minimum leakage
-xmi2 enb en vss vss sg13_lv_nmos w=0.5u l=1u
+xmi1 enb en vdd vdd sg13_lv_pmos w=0.5u l=1u ; enable inverter, each device at its least leakage
+xmi2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; a tenth of the 1 um leakage, because long nmos have the lower threshold
 xmp1 ps3 enb vdd vdd sg13_lv_pmos w=2u l=1u ; cuts both branches, so the 72 fingers of xm2 leak no current in power-down
 xmp4 ps4 enb vdd vdd sg13_lv_pmos w=2u l=1u ; matches xmp1, few mv drop
 xmp2 vgn enb vss vss sg13_lv_nmos w=1u l=1u ; holds vgn and every mirror unit off
@@ -28,13 +28,13 @@ xmp3 ns enb vss vss sg13_lv_nmos w=1u l=1u ; keeps xms1 off
 
 * trim bit complements
 xmi30 trim3b trim3 vdd vdd sg13_lv_pmos w=0.5u l=1u
-xmi31 trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=1u
+xmi31 trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmi20 trim2b trim2 vdd vdd sg13_lv_pmos w=0.5u l=1u
-xmi21 trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=1u
+xmi21 trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmi10 trim1b trim1 vdd vdd sg13_lv_pmos w=0.5u l=1u
-xmi11 trim1b trim1 vss vss sg13_lv_nmos w=0.5u l=1u
+xmi11 trim1b trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmi00 trim0b trim0 vdd vdd sg13_lv_pmos w=0.5u l=1u
-xmi01 trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=1u
+xmi01 trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * cascode bias, holds the unit drains at the vds of xm1
 xm5 vcas vgp ps5 vdd sg13_lv_pmos w=0.3u l=16u ; about 40 na, a small share of the supply
@@ -42,6 +42,10 @@ xmp5 ps5 enb vdd vdd sg13_lv_pmos w=0.5u l=1u ; power-down
 xmcd vcas vcas ncr vss sg13_lv_nmos w=0.5u l=8u ; 1.5x the current density of the output cascodes, lifts their sources above vgn
 xmcr ncr ncr vss vss sg13_lv_nmos w=1.5u l=12u ; one unit at 1.3x the unit current, ncr sits just above vgn
 xmp6 vcas enb vss vss sg13_lv_nmos w=0.5u l=1u ; turns the output cascodes off in power-down
+* The output cascodes still leak 9 na (ff_hot) out of ib1 and ib2 in power-down, which each ota's bias diode would
+* mirror 3.1 times into its branches, so both pins are pulled to vdd while en is low.
+xmq1 ib1 en vdd vdd sg13_lv_pmos w=0.5u l=1u
+xmq2 ib2 en vdd vdd sg13_lv_pmos w=0.5u l=1u
 
 * trim mirror of ib1
 * each output has its own trimmed mirror, so no extra diode branch adds to the supply current

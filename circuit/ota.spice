@@ -11,8 +11,10 @@ xmcp vbc ib vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ; a quarter unit, 0.125 uA: the 
 * 1 mv at 0.5 uA, so the added units take their share and the branches halve within 1 % at tt
 xmbh ib ib sh vdd sg13_lv_pmos w=8u l=4u ng=2
 xmsh sh halfb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xmhp halfb half vdd vdd sg13_lv_pmos w=0.5u l=1u ; static inverter, long for low leakage
-xmhn halfb half vss vss sg13_lv_nmos w=0.5u l=1u
+* static inverter, each device at the length where its kind leaks least (0.9 na nmos at 0.13 um, 0.1 na pmos
+* at 1 um, ff_hot), because long nmos here have the lower threshold
+xmhp halfb half vdd vdd sg13_lv_pmos w=0.5u l=1u
+xmhn halfb half vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * cascode bias, 0.125 uA
 * the narrow long xmxb sets x near 3.5 ut, so xm6 and xm6c both stay saturated down to out = 0.2 v

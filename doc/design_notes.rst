@@ -280,3 +280,32 @@ Input read before the testbench drives it
    At time 0 the model could take vin before the testbench's own initial block set it, and its first substep
    then saw a ramp from 0 V. The first phase settled 0.2 % away from the single-pole answer in the unit test.
    A change of vin in the time step of the last substep now replaces the substep's start value.
+
+Second clock rate
+-----------------
+
+Start transient in the half-rate fit
+   The filter posts settled for 0.75 ms and fitted every later sample. At 20 kHz that is only 15 clock periods,
+   and the start transient, which decays per period, was left in the fit. The posts now settle for 35 periods
+   and need at least 40 periods of fit, and each run is 75.2 periods long (1.88 ms at 40 kHz, 3.76 ms at 20
+   kHz). The post also compares the clock rate of the samples with the bench's own and takes the ideal response
+   at the rate it measured. filter_1k at tt then gave +0.0074 dB (unchanged) and -99.31 dBc against -98.54 dBc
+   with the old window, in 158,724 Newton iterations and 115.5 s of CPU against 148,012 and 110.7 s.
+
+Supply current with en low at ff_hot
+   With the half pin in place the macro drew 248.5 nA at ff_hot with en low and the clock running (8.1 nA at
+   tt). A readout of every device's current at the powered-down operating point put 91 nA in bias_ref, 78 nA in
+   clkgen and 38 nA in each OTA. In bias_ref the five static inverters of en and the trim bits leak through
+   their NMOS of L = 1 um (7 nA each), and the PMOS of each inverter whose output is high also carries the gate
+   leakage of the switches it drives (25 nA into the steering switches of trim2, 13 nA into those of trim1). In
+   each OTA the bias diode was left floating: the output cascodes of bias_ref still pull 9 nA out of ib1 and
+   ib2, and the diode mirrors it into the second stage (17 nA in xm7), the tail and the cascode bias. The new
+   half inverter of each OTA added 7 nA through its NMOS of L = 1 um.
+
+   Long NMOS have the lower threshold in this kit, so an NMOS of 0.5 um by 0.13 um leaks 0.9 nA at ff_hot
+   against 7.0 nA at L = 1 um, while a PMOS leaks least when long (0.1 nA at 1 um). The NMOS of the five
+   inverters in bias_ref and of the half inverter in each OTA now use L = 0.13 um, which gave 212 nA. Two PMOS
+   in bias_ref then pull ib1 and ib2 to vdd while en is low, which turns every OTA branch off and gave 172.4 nA
+   at ff_hot, 6.7 nA at tt and 0.77 nA at ss_cold. The start-up figures did not move (0.72143 to 1.3207 uA), and
+   the trimmed supply at tt stayed at 9.929 uA. The rest lies in clkgen's held gates and in the gate leakage
+   of the steering switches, and it is still above 100 nA at ff_hot.

@@ -40,8 +40,8 @@ def response(frequency_hz, counts=COUNTS, clock_hz=CLOCK_HZ):
     return -numerator / denominator
 
 
-def gain_db(frequency_hz, counts=COUNTS):
-    return 20 * np.log10(np.abs(response(frequency_hz, counts)))
+def gain_db(frequency_hz, counts=COUNTS, clock_hz=CLOCK_HZ):
+    return 20 * np.log10(np.abs(response(frequency_hz, counts, clock_hz)))
 
 
 def figures(counts=COUNTS):

@@ -11,7 +11,7 @@ from . import capacitors, measure, post
 from .macro import ROOT
 
 SOURCES = (ROOT / "model/sc_lowpass_model.sv", ROOT / "model/sc_lowpass_model_tb.sv")
-STOP_S = 1.76e-3
+STOP_S = 1.88e-3
 
 
 class ModelError(Exception):
@@ -50,7 +50,7 @@ def run_tones(binary, params, out, tones, trim=8, stop=STOP_S, offset=0.0, enabl
     return Path(out)
 
 
-def read_samples(path, settle=post.SETTLE_S):
+def read_samples(path, settle_periods=post.SETTLE_PERIODS):
     """vin at the falling clk edges and vout at the rising edge that ends the phase 2 after each."""
     path = Path(path)
     if not path.is_file():
@@ -67,7 +67,7 @@ def read_samples(path, settle=post.SETTLE_S):
     falling, rising = (np.array(edges[kind]).reshape(-1, 2) for kind in ("fall", "rise"))
     if not np.all(np.isfinite(falling)) or not np.all(np.isfinite(rising)):
         raise measure.MeasurementError(f"{path} holds values that are not finite")
-    fall_t, rise_t = post.paired_edges(falling[:, 0], rising[:, 0], settle, source=str(path))
+    fall_t, rise_t = post.paired_edges(falling[:, 0], rising[:, 0], settle_periods, source=str(path))
     vin = falling[np.searchsorted(falling[:, 0], fall_t), 1]
     out = rising[np.searchsorted(rising[:, 0], rise_t), 1]
     return fall_t, vin, rise_t, out
@@ -89,7 +89,7 @@ THD_MV = (50, 100, 150, 200, 250, 300, 350, 400)
 
 def tone_stop(frequency):
     """Long enough for two whole periods of a low tone after the settling time."""
-    return max(STOP_S, post.SETTLE_S + 2 / frequency + 0.05e-3)
+    return max(STOP_S, post.SETTLE_PERIODS / capacitors.CLOCK_HZ + 2 / frequency + 0.05e-3)
 
 
 def single_tone_gain(binary, params, folder, frequency, amplitude):

@@ -1,13 +1,15 @@
-"""Output noise of the clocked filter over 0 to 4 kHz, estimated from kT/C and the OTAs' .noise.
+"""Output noise of the clocked filter over its passband (0 to 4 kHz, 0 to 2 kHz at the half rate), estimated
+from kT/C and the OTAs' .noise.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate.
-Each OTA's input-referred density comes from .noise of the filter held in phase 2 (bench/ota_loop.sp, to which
-this module adds the noise analyses). Its flicker part reaches vout through the sampled transfer of an error held
+Each OTA's input-referred density comes from .noise of the filter held in phase 2 (bench/ota_loop.sp, or
+bench/half_rate_loop.sp with half high, to which this module adds the noise analyses). Its flicker part reaches vout through the sampled transfer of an error held
 over a whole period. Its white part is sampled at the end of each phase with the noise bandwidth of that phase's
 loop, so it is folded with that phase's own crossover and enters as its own sequence. Every switched capacitor
 adds kT/C twice a period as charge into its virtual ground.
 """
 
+import argparse
 import os
 import re
 import sys
@@ -20,6 +22,11 @@ from . import capacitors, macro, measure, sampled
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (1.0, 4e3)
 LOOP_DECK = macro.ROOT / "bench/ota_loop.sp"
+# deck, band and clock at each rate; the half rate holds half high and halves the band with the clock
+RATES = {
+    "full": (LOOP_DECK, BAND_HZ, capacitors.CLOCK_HZ),
+    "half": (macro.ROOT / "bench/half_rate_loop.sp", (1.0, 2e3), capacitors.CLOCK_HZ / 2),
+}
 NOISE_LINES = [
     "noise v(u1) vbreak1 dec 20 1 1meg",
     "setplot previous",
@@ -30,15 +37,16 @@ NOISE_LINES = [
 ]
 
 
-def loop_deck(header, netlist, phase, noise=False):
-    """bench/ota_loop.sp at one phase on signoff's header and netlist, with the noise analyses after its own."""
-    text = LOOP_DECK.read_text()
-    for anchor in (".param phase=1\n", ".endc\n"):
-        if text.count(anchor) != 1:
-            raise measure.MeasurementError(f"{LOOP_DECK} needs exactly one line {anchor.strip()!r}")
+def loop_deck(header, netlist, phase, noise=False, deck=LOOP_DECK):
+    """A loop deck at one phase on signoff's header and netlist, with the noise analyses after its own."""
+    text = Path(deck).read_text()
+    if text.count(".param phase=1\n") != 1:
+        raise measure.MeasurementError(f"{deck} needs exactly one line '.param phase=1'")
+    if not text.endswith("\n.end\n"):
+        raise measure.MeasurementError(f"{deck} does not end with '.end'")
     text = text.replace("$ROOT", str(macro.ROOT)).replace(".param phase=1\n", f".param phase={phase}\n")
     if noise:
-        text = text.replace(".endc\n", "\n".join(NOISE_LINES + [".endc"]) + "\n")
+        text = text[:-len(".end\n")] + "\n".join([".control", *NOISE_LINES, ".endc", ".end"]) + "\n"
     title, body = text.split("\n", 1)
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
@@ -70,7 +78,7 @@ def estimate(spectra, crossovers, temperature_c, band=BAND_HZ, clock_hz=capacito
     """Output rms in volts over the band, with the share of each source. crossovers holds each OTA's loop
     crossover in phase 1 and in phase 2."""
     grid = np.logspace(np.log10(band[0]), np.log10(band[1]), 400)
-    gains = sampled.transfers(grid)
+    gains = sampled.transfers(grid, clock_hz=clock_hz)
     half_period = np.exp(1j * np.pi * grid / clock_hz)
     shares = {}
 
@@ -95,19 +103,23 @@ def estimate(spectra, crossovers, temperature_c, band=BAND_HZ, clock_hz=capacito
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rate", choices=sorted(RATES), default="full", help="clock rate (default: full)")
+    args = parser.parse_args()
+    deck, band, clock_hz = RATES[args.rate]
     try:
         header, netlist, folder = macro.signoff_files()
         crossovers = [[None, None], [None, None]]
         for phase in (1, 2):
-            log = macro.run(loop_deck(header, netlist, phase, noise=phase == 2), Path(folder) / f"phase{phase}",
-                            f"held_phase{phase}")
+            log = macro.run(loop_deck(header, netlist, phase, noise=phase == 2, deck=deck),
+                            Path(folder) / f"phase{phase}", f"held_phase{phase}")
             for ota in (1, 2):
                 crossovers[ota - 1][phase - 1] = crossover(log, f"ugf_int{ota}_hz")
         spectra = [read_spectrum(Path(folder) / "phase2" / name) for name in ("ota1.dat", "ota2.dat")]
         temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
         if not np.isfinite(temperature):
             raise measure.MeasurementError("SIGNOFF_TEMP is not set")
-        total, rms = estimate(spectra, crossovers, temperature)
+        total, rms = estimate(spectra, crossovers, temperature, band, clock_hz)
     except (macro.SimulationError, measure.MeasurementError, ValueError) as error:
         sys.exit(f"noise: {error}")
     for ota in (1, 2):

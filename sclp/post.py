@@ -9,12 +9,22 @@ import numpy as np
 
 from . import breakpoints, capacitors, measure
 
-SETTLE_S = 0.75e-3
+# The start transient decays per clock period, so both windows are counted in periods. The THD fit resolves
+# every harmonic below half the sample rate, which takes 40 samples at a tone of a fortieth of the clock.
+SETTLE_PERIODS = 35
+FIT_PERIODS = 40
 # the converter holds its sample from the fall of p2 until its reset 3 us into phase 1
 HOLD_READ_S = 1e-6
+# clock rate and passband tone of each bench
+BENCHES = {
+    "filter_1k": (40e3, 1e3),
+    "filter_stop": (40e3, 1e3),
+    "half_rate_gain": (20e3, 500.0),
+    "half_rate_stop": (20e3, 500.0),
+}
 
 
-def converter_samples(path, settle=SETTLE_S):
+def converter_samples(path, settle_periods=SETTLE_PERIODS):
     """vin at the falling clk edges and the converter's capacitor at the rising ones, over whole periods."""
     time, waves = measure.read_columns(path, ["clk", "vin", "conv"])
     level = (waves["clk"].max() + waves["clk"].min()) / 2
@@ -22,18 +32,22 @@ def converter_samples(path, settle=SETTLE_S):
         raise measure.MeasurementError(f"{path}: clk does not toggle")
     rising = measure.crossings(time, waves["clk"], level, rising=True)
     falling = measure.crossings(time, waves["clk"], level, rising=False)
-    falling, rising = paired_edges(falling, rising, settle, 2 * HOLD_READ_S, path)
+    falling, rising = paired_edges(falling, rising, settle_periods, 2 * HOLD_READ_S, path)
     vin = measure.sample(time, waves["vin"], falling)
     out = measure.sample(time, waves["conv"], rising + HOLD_READ_S)
     return falling, vin, rising, out
 
 
-def paired_edges(falling, rising, settle=SETTLE_S, guard=0.0, source="samples"):
-    """Falling edges after settle, each with the rising edge that ends the phase 2 after it."""
+def paired_edges(falling, rising, settle_periods=SETTLE_PERIODS, guard=0.0, source="samples"):
+    """Falling edges after the settling periods, each with the rising edge that ends the phase 2 after it."""
+    if len(rising) < 2:
+        raise measure.MeasurementError(f"{source}: fewer than two rising clk edges")
+    settle = settle_periods * float(np.median(np.diff(rising)))
     rising = rising[rising > settle]
     falling = falling[(falling > settle) & (falling < rising[-1] - guard)] if len(rising) else falling[:0]
-    if len(falling) < 8:
-        raise measure.MeasurementError(f"{source}: only {len(falling)} clock periods after {settle:g} s")
+    if len(falling) < FIT_PERIODS:
+        raise measure.MeasurementError(f"{source}: only {len(falling)} clock periods after the first "
+                                       f"{settle_periods}, the fit needs {FIT_PERIODS}")
     rising = np.array([rising[rising > edge][0] for edge in falling])
     return falling, rising
 
@@ -46,13 +60,23 @@ def gain_error(path, frequency=1e3):
     return sine_gain(*converter_samples(path), frequency)
 
 
+def checked_rate(instants, expected_hz, source):
+    """The clock rate of the samples, which must be the bench's own."""
+    rate = clock_rate(instants)
+    if abs(rate / expected_hz - 1) > 0.01:
+        raise measure.MeasurementError(f"{source}: the clock runs at {rate:.6g} Hz, not {expected_hz:.6g} Hz")
+    return rate
+
+
 def sine_gain(vin_t, vin, out_t, out, frequency=1e3):
-    """Gain of the sine fits of the output and input samples, its error against the counts' ideal, and THD."""
+    """Gain of the sine fits of the output and input samples, its error against the counts' ideal at the clock
+    rate of the samples, and THD."""
     input_amplitude, _, _ = measure.tone_fit(vin_t, vin, [frequency])
     output_amplitude, _, _ = measure.tone_fit(out_t, out, [frequency])
     gain = 20 * np.log10(output_amplitude[0] / input_amplitude[0])
-    ideal = float(capacitors.gain_db(frequency))
-    thd = measure.distortion_dbc(out_t, out, frequency, clock_rate(out_t))
+    rate = clock_rate(out_t)
+    ideal = float(capacitors.gain_db(frequency, clock_hz=rate))
+    thd = measure.distortion_dbc(out_t, out, frequency, rate)
     return {"gain_db": gain, "gain_err_db": gain - ideal, "thd_dbc": thd}
 
 
@@ -98,22 +122,25 @@ def gain_points(run):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["filter_1k", "filter_stop"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--data", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--fin", type=float, help="stopband tone in Hz (default: $SIGNOFF_FIN)")
     args = parser.parse_args()
     data = Path(args.data or Path(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat"))
+    clock_hz, pass_hz = BENCHES[args.bench]
     try:
         latest_edge = breakpoints.check(data.with_name("phases.dat"))
-        if args.bench == "filter_1k":
-            result = gain_error(data)
-            names = ["gain_err_db", "thd_dbc"]
-        else:
+        samples = converter_samples(data)
+        checked_rate(samples[2], clock_hz, data)
+        if args.bench.endswith("_stop"):
             fin = args.fin if args.fin is not None else os.environ.get("SIGNOFF_FIN")
             if fin is None:
                 raise measure.MeasurementError("no stopband frequency given (--fin or SIGNOFF_FIN)")
-            result = attenuation(data, float(fin))
+            result = two_tone_attenuation(*samples, float(fin), pass_hz)
             names = ["atten_db"]
+        else:
+            result = sine_gain(*samples, pass_hz)
+            names = ["gain_err_db", "thd_dbc"]
     except (measure.MeasurementError, breakpoints.EdgeError, ValueError) as error:
         sys.exit(f"{args.bench}: {error}")
     for name in names:

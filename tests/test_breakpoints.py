@@ -16,11 +16,11 @@ def square(time, edges, start_high):
     return VDD * ((toggles + int(start_high)) % 2)
 
 
-def phase_waves(path, delays, periods=10):
+def phase_waves(path, delays, periods=10, half=HALF):
     """clk high in the first half of each period from t = 0; p1 follows clk and p2 its complement, each edge
     delays[name][k] after the k-th clk edge."""
-    time = np.arange(0, 2 * periods * HALF, STEP)
-    clk_edges = HALF * np.arange(1, 2 * periods)
+    time = np.arange(0, 2 * periods * half, STEP)
+    clk_edges = half * np.arange(1, 2 * periods)
     clk = square(time, clk_edges, True)
     p1 = square(time, clk_edges + delays["p1"][:len(clk_edges)], True)
     p2 = square(time, clk_edges + delays["p2"][:len(clk_edges)], False)
@@ -60,8 +60,33 @@ def test_a_phase_that_stops_fails(tmp_path):
         breakpoints.check(path)
 
 
-def test_the_bench_sources_give_the_windows():
-    assert np.allclose(breakpoints.deck_offsets(), breakpoints.offsets(), rtol=0, atol=1e-13)
+@pytest.mark.parametrize("period", [25e-6, 50e-6])
+def test_the_bench_sources_give_the_windows(period):
+    assert np.allclose(breakpoints.deck_offsets(period=period), breakpoints.offsets(), rtol=0, atol=1e-13)
+
+
+def test_the_windows_follow_the_half_rate_edges(tmp_path):
+    assert breakpoints.check(phase_waves(tmp_path / "half.dat", typical(), half=2 * HALF)) == pytest.approx(
+        357e-9, abs=2 * STEP)
+    delays = typical()
+    delays["p2"][5] = breakpoints.WINDOW_S + 40e-9
+    with pytest.raises(breakpoints.EdgeError, match="p2 switches"):
+        breakpoints.check(phase_waves(tmp_path / "late.dat", delays, half=2 * HALF))
+
+
+def test_a_source_at_a_fixed_time_is_refused_at_the_half_rate(tmp_path):
+    pins = tmp_path / "pins.spice"
+    pins.write_text("vbreak0 break0 0 pulse(0 1 12502.5n 20n 20n 20n 12.5u)\n")
+    assert len(breakpoints.deck_offsets(pins)) == 4
+    with pytest.raises(breakpoints.EdgeError, match="every clk edge"):
+        breakpoints.deck_offsets(pins, period=50e-6)
+
+
+def test_a_garbled_pulse_field_is_refused(tmp_path):
+    pins = tmp_path / "pins.spice"
+    pins.write_text("vbreak0 break0 0 pulse(0 1 {period * 2 + 2.5n} 20n 20n 20n {period / 2})\n")
+    with pytest.raises(breakpoints.EdgeError, match="cannot read the pulse field"):
+        breakpoints.deck_offsets(pins)
 
 
 def test_a_source_on_another_period_is_refused(tmp_path):

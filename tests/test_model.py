@@ -150,8 +150,8 @@ def test_missing_parameter_file_stops_the_model(binary, tmp_path):
 
 def test_sample_file_reduces_like_the_filter_bench(tmp_path):
     period = 1 / capacitors.CLOCK_HZ
-    falling = np.arange(0.5, 70) * period
-    rising = np.arange(1, 71) * period
+    falling = np.arange(0.5, 76) * period
+    rising = np.arange(1, 77) * period
     lines = [f"fall {time * 1e9:.3f} {0.45 + 0.2 * np.sin(2 * np.pi * 1e3 * time):.9f}" for time in falling]
     lines += [f"rise {time * 1e9:.3f} {0.45 - 0.1 * np.sin(2 * np.pi * 1e3 * (time - period / 2)):.9f}"
               for time in rising]

@@ -108,16 +108,24 @@ def test_noise_deck_is_the_loop_deck_with_noise_added():
     assert ".param phase=1" in loop and ".param phase=2" in deck
     assert deck.splitlines()[1:3] == [".include header.lib", ".include cells.spice"]
     assert "held_top.spice" in deck and "$ROOT" not in deck
-    assert "quit 1" in deck and "noise v(u1) vbreak1" in deck and "noise" not in loop.split(".control")[1]
-    assert deck.index("noise v(u1)") > deck.index("pm_int2_deg") and deck.index("noise v(u1)") < deck.index(".endc")
+    assert "noise v(u1) vbreak1" in deck and "noise" not in loop
+    assert deck.index("noise v(u1)") > deck.index("loop_gain.spice") and deck.rstrip().endswith(".endc\n.end")
+
+
+def test_half_rate_deck_holds_half_high_after_the_pins():
+    deck = noise.loop_deck("header.lib", "cells.spice", 2, noise=True, deck=noise.RATES["half"][0])
+    assert ".param phase=2" in deck and "noise v(vout) vbreak2" in deck
+    assert deck.index("held_filter.spice") < deck.index(".param half=1") < deck.index("loop_gain.spice")
 
 
 def test_loop_deck_without_its_anchors_fails(tmp_path, monkeypatch):
     deck = tmp_path / "ota_loop.sp"
     deck.write_text("title\n.param phase=2\n.control\n.endc\n.end\n")
-    monkeypatch.setattr(noise, "LOOP_DECK", deck)
     with pytest.raises(measure.MeasurementError, match="phase=1"):
-        noise.loop_deck("h", "n", 2)
+        noise.loop_deck("h", "n", 2, deck=deck)
+    deck.write_text("title\n.param phase=1\n.control\n.endc\n")
+    with pytest.raises(measure.MeasurementError, match="end"):
+        noise.loop_deck("h", "n", 2, deck=deck)
 
 
 def test_crossover_is_read_from_the_log():
@@ -143,6 +151,19 @@ def test_held_top_level_refuses_a_top_without_two_otas():
 def test_command_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr("sys.argv", ["noise"])
     with pytest.raises(SystemExit) as stop:
         noise.main()
     assert "SIGNOFF_HEADER" in str(stop.value)
+
+
+def test_half_rate_scales_with_the_clock():
+    # the transfers depend on f / fs alone, so kT/C over half the band at half the clock is the same, and a white
+    # OTA density sampled half as often over the same low band gives sqrt(2) times the rms
+    _, band, clock = noise.RATES["half"]
+    full = noise.estimate([flat(1e-12), flat(1e-12)], SAME, 85)[1]["ktc"]
+    assert noise.estimate([flat(1e-12), flat(1e-12)], SAME, 85, band, clock)[1]["ktc"] == pytest.approx(full, rel=0.01)
+    density = 1e-14
+    full = noise.estimate([flat(math.sqrt(density)), flat(QUIET)], SAME, 27, band=LOW_BAND)[1]["ota1"]
+    half = noise.estimate([flat(math.sqrt(density)), flat(QUIET)], SAME, 27, LOW_BAND, clock)[1]["ota1"]
+    assert half == pytest.approx(math.sqrt(2) * full, rel=0.01)

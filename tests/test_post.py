@@ -4,6 +4,9 @@ import pytest
 from sclp import capacitors, measure, post
 
 PERIOD = 25e-6
+HALF_RATE_PERIOD = 50e-6
+# the benches run 35 periods of settling, 40 of fit and a fifth of a period for the last read
+RUN_PERIODS = 75.2
 
 
 # the converter's reset comes 3 us into phase 1, and conv settles with this time constant early in phase 2
@@ -11,26 +14,29 @@ RESET_S = 3e-6
 TRACK_TAU_S = 1e-6
 
 
-def converter_waves(path, tones, gain, stop=1.76e-3, step=50e-9):
+def converter_waves(path, tones, gain, period=PERIOD, periods=RUN_PERIODS, step=50e-9, start=(0.0, 1.0)):
     """clk is high in the first half of each period (phase 1). When p2 closes at a falling clk edge, conv leaves
     agnd and settles with vout on the output of the vin sample taken at that edge. It holds from the rising edge
-    until the reset and then sits at agnd."""
-    time = np.arange(0, stop, step)
-    clk = np.where((time % PERIOD) < PERIOD / 2, 1.2, 0.0)
+    until the reset and then sits at agnd. start is the size in volts of a start transient on vout and the
+    number of clock periods in which it decays by e."""
+    time = np.arange(0, periods * period, step)
+    clk = np.where((time % period) < period / 2, 1.2, 0.0)
 
     def vin_at(instants):
         return 0.45 + sum(amplitude * np.sin(2 * np.pi * frequency * instants) for frequency, amplitude in tones)
 
     def output(instants):
-        return sum(gain(frequency) * amplitude * np.sin(2 * np.pi * frequency * instants)
-                   for frequency, amplitude in tones) * (instants > 0)
+        size, decay_periods = start
+        transient = size * np.exp(-instants / (decay_periods * period))
+        return (sum(gain(frequency) * amplitude * np.sin(2 * np.pi * frequency * instants)
+                    for frequency, amplitude in tones) + transient) * (instants > 0)
 
-    last_fall = np.floor((time - PERIOD / 2) / PERIOD) * PERIOD + PERIOD / 2
+    last_fall = np.floor((time - period / 2) / period) * period + period / 2
     since = time - last_fall
-    settling = np.exp(-np.minimum(since, PERIOD / 2) / TRACK_TAU_S)
+    settling = np.exp(-np.minimum(since, period / 2) / TRACK_TAU_S)
     track = output(last_fall) * (1 - settling)
-    tracking = (last_fall > 0) & (since < PERIOD / 2)
-    holding = (last_fall > 0) & (since >= PERIOD / 2) & (since < PERIOD / 2 + RESET_S)
+    tracking = (last_fall > 0) & (since < period / 2)
+    holding = (last_fall > 0) & (since >= period / 2) & (since < period / 2 + RESET_S)
     conv = 0.45 + np.where(tracking | holding, track, 0.0)
     np.savetxt(path, np.column_stack([time, clk, time, vin_at(time), time, conv]))
     return path
@@ -102,3 +108,93 @@ def test_points_of_a_run_folder(tmp_path):
     assert post.stop_points(tmp_path) == {"tt": [(12000.0, 30.5), (19000.0, 30.25)], "ff_hot": [(12000.0, 30.6)]}
     assert post.gain_points(tmp_path)["tt"] == pytest.approx(float(capacitors.gain_db(1e3)) + 0.01)
     assert post.gain_points(tmp_path / "absent") == {}
+
+
+def phase_file(path, period, periods=RUN_PERIODS, step=5e-9):
+    """clk of the converter waves with p1 following it 70 ns late and p2 its complement 357 ns late."""
+    time = np.arange(0, periods * period, step)
+
+    def high(delay):
+        return np.where(((time - delay) % period) < period / 2, 1.2, 0.0) * (time >= delay) + 1.2 * (time < delay)
+
+    np.savetxt(path, np.column_stack([time, high(0), time, high(70e-9), time, 1.2 - high(357e-9)]))
+
+
+def test_gain_error_at_the_half_rate(tmp_path):
+    ideal = 10 ** (float(capacitors.gain_db(500, clock_hz=20e3)) / 20)
+    path = converter_waves(tmp_path / "half.dat", [(500, 0.25)], lambda frequency: ideal * 1.1,
+                           period=HALF_RATE_PERIOD)
+    result = post.gain_error(path, 500)
+    assert result["gain_err_db"] == pytest.approx(20 * np.log10(1.1), abs=2e-3)
+    assert result["thd_dbc"] < -80
+    # the ideal at the full rate lies 0.15 dB away, well outside the tolerance
+    assert abs(float(capacitors.gain_db(500)) - float(capacitors.gain_db(500, clock_hz=20e3))) > 0.1
+
+
+def test_attenuation_at_the_half_rate(tmp_path):
+    tones = [(500, 0.1), (9500, 0.1)]
+    path = converter_waves(tmp_path / "stop.dat", tones, lambda frequency: 0.9 if frequency < 1e3 else 0.9 / 40,
+                           period=HALF_RATE_PERIOD)
+    assert post.attenuation(path, 9500, 500)["atten_db"] == pytest.approx(20 * np.log10(40), abs=0.05)
+    swapped = converter_waves(tmp_path / "swapped.dat", tones,
+                              lambda frequency: 0.9 / 40 if frequency < 1e3 else 0.9, period=HALF_RATE_PERIOD)
+    assert post.attenuation(swapped, 9500, 500)["atten_db"] == pytest.approx(-20 * np.log10(40), abs=0.05)
+
+
+@pytest.mark.parametrize("period, frequency", [(PERIOD, 1e3), (HALF_RATE_PERIOD, 500)])
+def test_the_start_transient_is_settled_in_periods(tmp_path, period, frequency):
+    # 50 mV that decays by e every 4 periods: 15 periods (0.75 ms at the half rate) leave 1.2 mV in the fit
+    ideal = 10 ** (float(capacitors.gain_db(frequency, clock_hz=1 / period)) / 20)
+    path = converter_waves(tmp_path / "start.dat", [(frequency, 0.25)], lambda tone: ideal, period=period,
+                           start=(0.05, 4.0))
+    result = post.gain_error(path, frequency)
+    assert result["thd_dbc"] < -80 and abs(result["gain_err_db"]) < 2e-3
+    time, waves = measure.read_columns(path, ["clk", "vin", "conv"])
+    falling = measure.crossings(time, waves["clk"], 0.6, rising=False)
+    rising = measure.crossings(time, waves["clk"], 0.6, rising=True)
+    early_fall, early_rise = post.paired_edges(falling, rising, 15)
+    early = measure.sample(time, waves["conv"], early_rise + post.HOLD_READ_S)
+    assert measure.distortion_dbc(early_rise, early, frequency, 1 / period) > -70
+
+
+def test_a_run_too_short_for_the_fit_fails(tmp_path):
+    path = converter_waves(tmp_path / "short.dat", [(500, 0.25)], lambda frequency: 0.9,
+                           period=HALF_RATE_PERIOD, periods=70.2)
+    with pytest.raises(measure.MeasurementError, match="only 35 clock periods after the first 35"):
+        post.gain_error(path, 500)
+
+
+def test_main_prints_the_half_rate_figures(tmp_path, monkeypatch, capsys):
+    ideal = 10 ** (float(capacitors.gain_db(500, clock_hz=20e3)) / 20)
+    converter_waves(tmp_path / "half_rate_gain.dat", [(500, 0.25)], lambda frequency: ideal / 1.1,
+                    period=HALF_RATE_PERIOD)
+    phase_file(tmp_path / "phases.dat", HALF_RATE_PERIOD)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["post", "half_rate_gain"])
+    post.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_err_db"]) == pytest.approx(-20 * np.log10(1.1), abs=2e-3)
+    assert float(printed["phase_edge_ns"]) == pytest.approx(357, abs=5)
+
+
+def test_main_refuses_a_run_at_the_other_rate(tmp_path, monkeypatch):
+    converter_waves(tmp_path / "half_rate_stop.dat", [(500, 0.1), (7000, 0.1)], lambda frequency: 0.5)
+    phase_file(tmp_path / "phases.dat", PERIOD)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FIN", "7000")
+    monkeypatch.setattr("sys.argv", ["post", "half_rate_stop"])
+    with pytest.raises(SystemExit) as stop:
+        post.main()
+    assert "not 20000 Hz" in str(stop.value)
+
+
+def test_main_needs_the_stopband_tone(tmp_path, monkeypatch):
+    converter_waves(tmp_path / "half_rate_stop.dat", [(500, 0.1), (7000, 0.1)], lambda frequency: 0.5,
+                    period=HALF_RATE_PERIOD)
+    phase_file(tmp_path / "phases.dat", HALF_RATE_PERIOD)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_FIN", raising=False)
+    monkeypatch.setattr("sys.argv", ["post", "half_rate_stop"])
+    with pytest.raises(SystemExit) as stop:
+        post.main()
+    assert "no stopband frequency" in str(stop.value)
