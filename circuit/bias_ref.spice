@@ -26,15 +26,25 @@ xmp4 ps4 enb vdd vdd sg13_lv_pmos w=2u l=1u ; matches xmp1, few mv drop
 xmp2 vgn enb vss vss sg13_lv_nmos w=1u l=1u ; holds vgn and every mirror unit off
 xmp3 ns enb vss vss sg13_lv_nmos w=1u l=1u ; keeps xms1 off
 
-* trim bit complements
-xmi30 trim3b trim3 vdd vdd sg13_lv_pmos w=0.5u l=1u
+* trim bit complements, NOR with enb
+* They go low in power-down, because the steering switches that they hold on draw 3 nA of gate current per
+* um2 at ff_hot (44 nA in all at code 1000). The nmos are short and the pmos long, where each kind leaks least.
+xmi30 trim3b trim3 nor3 vdd sg13_lv_pmos w=0.5u l=1u
+xmi32 nor3 enb vdd vdd sg13_lv_pmos w=0.5u l=1u
 xmi31 trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmi20 trim2b trim2 vdd vdd sg13_lv_pmos w=0.5u l=1u
+xmi33 trim3b enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmi20 trim2b trim2 nor2 vdd sg13_lv_pmos w=0.5u l=1u
+xmi22 nor2 enb vdd vdd sg13_lv_pmos w=0.5u l=1u
 xmi21 trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmi10 trim1b trim1 vdd vdd sg13_lv_pmos w=0.5u l=1u
+xmi23 trim2b enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmi10 trim1b trim1 nor1 vdd sg13_lv_pmos w=0.5u l=1u
+xmi12 nor1 enb vdd vdd sg13_lv_pmos w=0.5u l=1u
 xmi11 trim1b trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmi00 trim0b trim0 vdd vdd sg13_lv_pmos w=0.5u l=1u
+xmi13 trim1b enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmi00 trim0b trim0 nor0 vdd sg13_lv_pmos w=0.5u l=1u
+xmi02 nor0 enb vdd vdd sg13_lv_pmos w=0.5u l=1u
 xmi01 trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmi03 trim0b enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * cascode bias, holds the unit drains at the vds of xm1
 xm5 vcas vgp ps5 vdd sg13_lv_pmos w=0.3u l=16u ; about 40 na, a small share of the supply

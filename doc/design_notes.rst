@@ -306,6 +306,11 @@ Supply current with en low at ff_hot
    against 7.0 nA at L = 1 um, while a PMOS leaks least when long (0.1 nA at 1 um). The NMOS of the five
    inverters in bias_ref and of the half inverter in each OTA now use L = 0.13 um, which gave 212 nA. Two PMOS
    in bias_ref then pull ib1 and ib2 to vdd while en is low, which turns every OTA branch off and gave 172.4 nA
-   at ff_hot, 6.7 nA at tt and 0.77 nA at ss_cold. The start-up figures did not move (0.72143 to 1.3207 uA), and
-   the trimmed supply at tt stayed at 9.929 uA. The rest lies in clkgen's held gates and in the gate leakage
-   of the steering switches, and it is still above 100 nA at ff_hot.
+   at ff_hot. The steering switches draw 3.1 nA of gate current per um2 at ff_hot, so the trim complements
+   became NOR gates with enb, which turn those switches off in power-down. That gave 147.9 nA at ff_hot, 5.4 nA
+   at tt and 0.71 nA at ss_cold. The start-up figures did not move (0.72143 to 1.3207 uA).
+
+   At ff_hot the rest is 72 nA in clkgen, mostly the off leakage of its short output drivers (7.5 nA in each
+   2 um PMOS of p1 and p2b), and 62 nA in bias_ref, where the output and dump cascodes (xmc1, xmc2, xmk1 and
+   xmk2, 5 um by 2 um with their gates at 0 V) leak 9.5 to 13.8 nA each and the enable inverter's PMOS carries
+   the gate current of the devices that hold the reference off. The macro is still above 100 nA at ff_hot.
