@@ -52,13 +52,13 @@ c7-charge: deps
 # half-rate figures for the datasheet, printed and judged by no row: the supply after the full-rate trim (tt by
 # default), the noise estimate at ss and 85 C, and the supply with en low at every corner
 .PHONY: half-rate-supply half-rate-noise power-down
-half-rate-supply:
+half-rate-supply: deps
 	signoff sim $(CONFIG) half_rate_supply --corner $(CORNER) -j 1 --out build/half_rate_supply
 
-half-rate-noise:
+half-rate-noise: deps
 	signoff sim $(CONFIG) half_rate_noise --corner ss_cold --at temp=85 -j 1 --out build/half_rate_noise
 
-power-down:
+power-down: deps
 	signoff sim $(CONFIG) power_down --corner tt,ss_cold,ff_hot -j 3 --out build/power_down
 
 # the control logic's reset test, bench and OpenROAD flow
