@@ -8,21 +8,26 @@ module ctrl_reset;
   logic       clk_run = 1'b0;
   logic       rst_n;
   logic       en_req;
+  logic       half_req;
   logic       trim_we;
   logic [3:0] trim_d;
+  logic       filter_clk;
   logic       en;
+  logic       half;
   logic [3:0] trim;
   logic       ready;
 
   logic       armed = 1'b0;
-  logic [5:0] seen_unknown = '0;
-  wire  [5:0] outputs = {ready, en, trim};
+  logic [7:0] seen_unknown = '0;
+  wire  [7:0] outputs = {filter_clk, half, ready, en, trim};
 
   sc_ctrl dut (.*);
 
   always #(CLK_PERIOD / 2) if (clk_run) clk = ~clk;
 
   function automatic string name(input int bit_index);
+    if (bit_index == 7) return "filter_clk";
+    if (bit_index == 6) return "half";
     if (bit_index == 5) return "ready";
     if (bit_index == 4) return "en";
     return $sformatf("trim[%0d]", bit_index);
@@ -30,7 +35,7 @@ module ctrl_reset;
 
   // any unknown bit, at any instant once reset has been asserted
   task automatic check(input string where);
-    for (int bit_index = 0; bit_index < 6; bit_index++)
+    for (int bit_index = 0; bit_index < 8; bit_index++)
       if ($isunknown(outputs[bit_index]) && !seen_unknown[bit_index]) begin
         seen_unknown[bit_index] = 1'b1;
         $display("unknown output %s = %b at %0t ns, %s", name(bit_index), outputs[bit_index], $time, where);
@@ -50,10 +55,11 @@ module ctrl_reset;
 
   initial begin
     // power-up: unknown inputs, clock stopped, then reset alone
-    rst_n   = 1'bx;
-    en_req  = 1'bx;
-    trim_we = 1'bx;
-    trim_d  = 4'bxxxx;
+    rst_n    = 1'bx;
+    en_req   = 1'bx;
+    half_req = 1'bx;
+    trim_we  = 1'bx;
+    trim_d   = 4'bxxxx;
     #5000 rst_n = 1'b0;
     #10 armed = 1'b1;
     check("with reset asserted and no clock");
@@ -64,9 +70,10 @@ module ctrl_reset;
     check("after eight clk cycles in reset");
 
     // release off the clk edges with quiet inputs
-    en_req  = 1'b0;
-    trim_we = 1'b0;
-    trim_d  = 4'b0000;
+    en_req   = 1'b0;
+    half_req = 1'b0;
+    trim_we  = 1'b0;
+    trim_d   = 4'b0000;
     repeat (2) @(posedge clk);
     #7300 rst_n = 1'b1;
     repeat (20) @(posedge clk);
@@ -77,11 +84,19 @@ module ctrl_reset;
     write_trim(4'b0101);
     repeat (10) @(posedge clk);
 
+    // the half rate, settled, then reset while it runs
+    #6200 half_req = 1'b1;
+    repeat (140) @(posedge clk);
+    write_trim(4'b0011);
+    repeat (10) @(posedge clk);
+
     // reset while running, then release with the enable still requested
     #9100 rst_n = 1'b0;
     #10 check("at reset while running");
     repeat (5) @(posedge clk);
     #12100 rst_n = 1'b1;
+    repeat (80) @(posedge clk);
+    #3700 half_req = 1'b0;
     repeat (80) @(posedge clk);
     #5000 en_req = 1'b0;
     repeat (10) @(posedge clk);

@@ -5,6 +5,7 @@
 module sc_lowpass_model (
   input  logic       clk,
   input  logic       en,
+  input  logic       half,
   input  logic [3:0] trim,
   input  real        vin,
   output real        vout
@@ -30,8 +31,9 @@ module sc_lowpass_model (
   real c[1:7];
   real cp1, cp2;
   real inverse_gain[1:2][0:GAIN_POINTS-1];
-  real ugf[1:2][1:2];
-  real slew_rise[1:2], slew_fall[1:2];
+  // index 0 at the full rate, 1 at the half rate
+  real ugf[0:1][1:2][1:2];
+  real slew_rise[0:1][1:2], slew_fall[0:1][1:2];
 
   // state, in volts and coulombs against agnd
   int phase = 0;
@@ -39,6 +41,8 @@ module sc_lowpass_model (
   real q1, q2, q7;
   real vin_last, time_last;
   bit trim_unknown = 0;
+  bit half_unknown = 0;
+  int rate = 0;
   bit loaded = 0;
   int quiet = 0;
   int edges = 0;
@@ -96,7 +100,7 @@ module sc_lowpass_model (
   endfunction
 
   task automatic read_parameters;
-    string path;
+    string path, rate_name;
     real unit;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "sc_lowpass_model: no +params=FILE given");
     read_file(path);
@@ -112,9 +116,13 @@ module sc_lowpass_model (
       for (int i = 0; i < GAIN_POINTS; i++)
         inverse_gain[k][i] = $pow(10.0, -value_of($sformatf("ota%0d_gain_db_%0dmv", k,
                                  $rtoi(1000.0 * (GAIN_FIRST_V + i * GAIN_STEP_V) + 0.5))) / 20.0);
-      for (int p = 1; p <= 2; p++) ugf[k][p] = positive($sformatf("ota%0d_ugf_phase%0d_hz", k, p));
-      slew_rise[k] = positive($sformatf("ota%0d_slew_rise_v_per_us", k));
-      slew_fall[k] = positive($sformatf("ota%0d_slew_fall_v_per_us", k));
+      for (int r = 0; r <= 1; r++) begin
+        rate_name = r ? "half_" : "";
+        for (int p = 1; p <= 2; p++)
+          ugf[r][k][p] = positive({$sformatf("ota%0d_ugf_", k), rate_name, $sformatf("phase%0d_hz", p)});
+        slew_rise[r][k] = positive({$sformatf("ota%0d_slew_", k), rate_name, "rise_v_per_us"});
+        slew_fall[r][k] = positive({$sformatf("ota%0d_slew_", k), rate_name, "fall_v_per_us"});
+      end
     end
 
     for (int i = 0; i < file_count; i++)
@@ -155,12 +163,12 @@ module sc_lowpass_model (
   task automatic settle(int k, real h, real input_start, real input_end, real scale);
     real loop, tau, target_start, target_end, slope, next, limit;
     loop = feedback(k) + inverse_gain_at(k, agnd + u[k]);
-    tau = 1e9 / (2.0 * PI * ugf[k][phase] * scale * loop);
+    tau = 1e9 / (2.0 * PI * ugf[rate][k][phase] * scale * loop);
     target_start = -offset(k, input_start) / loop;
     target_end = -offset(k, input_end) / loop;
     slope = (target_end - target_start) / h;
     next = target_end - slope * tau + (u[k] - target_start + slope * tau) * $exp(-h / tau);
-    limit = (next > u[k] ? slew_rise[k] : slew_fall[k]) * scale * 1e-3 * h;
+    limit = (next > u[k] ? slew_rise[rate][k] : slew_fall[rate][k]) * scale * 1e-3 * h;
     if (next - u[k] > limit) next = u[k] + limit;
     if (u[k] - next > limit) next = u[k] - limit;
     u[k] = next;
@@ -174,8 +182,12 @@ module sc_lowpass_model (
       if ($isunknown(trim)) begin
         if (!trim_unknown) $error("sc_lowpass_model: trim is %b while enabled, the OTAs hold", trim);
         trim_unknown = 1;
+      end else if (rate < 0) begin
+        if (!half_unknown) $error("sc_lowpass_model: half is %b while enabled, the OTAs hold", half);
+        half_unknown = 1;
       end else begin
         trim_unknown = 0;
+        half_unknown = 0;
         scale = (27.0 + trim) / 35.0;
         settle(1, now - time_last, vin_last, input_v, scale);
         settle(2, now - time_last, vin_last, input_v, scale);
@@ -204,9 +216,11 @@ module sc_lowpass_model (
     q2 = c[2] * (vg2 - u[2]) + cp2 * vg2 + q7;
   endtask
 
+  // the rate of the OTAs changes after the interval up to this edge has been settled at the old one
   task automatic update;
     int next;
     advance();
+    rate = half === 1'b1 ? 1 : half === 1'b0 ? 0 : -1;
     if (en !== 1'b1) next = 0;
     else if (clk === 1'b1) next = 1;
     else if (clk === 1'b0) next = 2;
@@ -242,7 +256,7 @@ module sc_lowpass_model (
     loaded = 1;
     update();
     forever begin
-      @(clk or en);
+      @(clk or en or half);
       update();
     end
   end

@@ -60,6 +60,17 @@ def check_setup_findings(text):
     return [line for line in match.group(1).splitlines() if line.strip()]
 
 
+def generated_clock(text, name="filter_clk", period_ns=50000.0):
+    """The macro clock of the half rate, as the timing log's clock table lists it."""
+    found = re.findall(rf"^{re.escape(name)}\s+(\S+)\s+\S+\s+\S+\s+\(generated\)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"the timing log lists {name} as a generated clock {len(found)} times, expected once")
+    period = number(found[0], f"the period of {name}")
+    if abs(period - period_ns) > 1e-6:
+        raise FlowError(f"{name} has a period of {period} ns, not {period_ns} ns")
+    return period
+
+
 def electrical_violations(text):
     total = 0
     for kind in ("slew", "cap", "fanout"):
@@ -152,6 +163,7 @@ def main(argv=None):
             findings = check_setup_findings(text)
             if findings:
                 raise FlowError(f"check_setup at the {corner} corner:\n" + "\n".join(findings))
+            generated_clock(text)
             setup[corner], hold[corner] = worst_slacks(text)
             electrical += electrical_violations(text)
         violations = route_violations(read_metrics(logs / "5_2_route.json"))

@@ -18,6 +18,8 @@ GAIN_MV = tuple(range(100, 801, 50))
 GAIN_SWEEP_MV = tuple(range(850, 49, -50))
 PHASES = (1, 2)
 OTAS = (1, 2)
+# name part of each rate's OTA figures: full rate with half low, half rate with half high
+RATES = {0: "", 1: "half_"}
 
 HELD_TOP = macro.ROOT / "bench/held_top.spice"
 HELD_FILTER = macro.ROOT / "bench/held_filter.spice"
@@ -52,8 +54,8 @@ def names():
     result += ["cp_vg1_pf", "cp_vg2_pf"]
     for ota in OTAS:
         result += [f"ota{ota}_gain_db_{mv}mv" for mv in GAIN_MV]
-        result += [f"ota{ota}_ugf_phase{phase}_hz" for phase in PHASES]
-        result += [f"ota{ota}_slew_rise_v_per_us", f"ota{ota}_slew_fall_v_per_us"]
+        result += [f"ota{ota}_ugf_{rate}phase{phase}_hz" for rate in RATES.values() for phase in PHASES]
+        result += [f"ota{ota}_slew_{rate}{edge}_v_per_us" for rate in RATES.values() for edge in ("rise", "fall")]
     return result
 
 
@@ -68,14 +70,15 @@ def counts_part(unit_pf=capacitors.UNIT_PF, errors=None):
 
 
 def nominal():
-    """The counts table with ideal capacitors and ideal-ish OTAs."""
+    """The counts table with ideal capacitors and ideal-ish OTAs, at the half rate with half their current."""
     values = counts_part()
     values.update({"cp_vg1_pf": 0.0, "cp_vg2_pf": 0.0})
     for ota in OTAS:
         values.update({f"ota{ota}_gain_db_{mv}mv": NOMINAL_GAIN_DB for mv in GAIN_MV})
-        values.update({f"ota{ota}_ugf_phase{phase}_hz": NOMINAL_UGF_HZ for phase in PHASES})
-        values[f"ota{ota}_slew_rise_v_per_us"] = NOMINAL_SLEW_V_PER_US
-        values[f"ota{ota}_slew_fall_v_per_us"] = NOMINAL_SLEW_V_PER_US
+        for half, rate in RATES.items():
+            values.update({f"ota{ota}_ugf_{rate}phase{phase}_hz": NOMINAL_UGF_HZ / (1 + half) for phase in PHASES})
+            for edge in ("rise", "fall"):
+                values[f"ota{ota}_slew_{rate}{edge}_v_per_us"] = NOMINAL_SLEW_V_PER_US / (1 + half)
     return values
 
 

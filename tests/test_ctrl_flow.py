@@ -6,6 +6,10 @@ from sclp import ctrl_flow
 
 TIMING_LOG = """\
 [INFO RCX-0443] 97 nets finished
+Clock                   Period          Waveform
+----------------------------------------------------
+clk                   25000.00        0.00  12500.00
+filter_clk            50000.00        0.00  25000.00 (generated)
 check_setup:
 end of check_setup
 Startpoint: ready$_DFFE_PN0P_ (rising edge-triggered flip-flop clocked by clk)
@@ -40,6 +44,15 @@ def test_check_setup_findings_are_returned():
     assert ctrl_flow.check_setup_findings(found) == ["Warning: There is 1 unclocked register/latch pin."]
     with pytest.raises(ctrl_flow.FlowError):
         ctrl_flow.check_setup_findings(TIMING_LOG.replace("end of check_setup\n", ""))
+
+
+def test_generated_clock_is_listed_once_at_twice_the_period():
+    assert ctrl_flow.generated_clock(TIMING_LOG) == 50000.0
+    for broken in (TIMING_LOG.replace(" (generated)", ""), TIMING_LOG.replace("50000.00", "25000.00"),
+                   TIMING_LOG.replace("filter_clk            50000.00", "filter_clk            5e4x"),
+                   TIMING_LOG + "filter_clk            50000.00        0.00  25000.00 (generated)\n"):
+        with pytest.raises(ctrl_flow.FlowError):
+            ctrl_flow.generated_clock(broken)
 
 
 def test_electrical_violations_add_up():

@@ -13,6 +13,8 @@ adjust_rc -res_factor $factor -cc_factor $factor -gndc_factor $factor
 write_spef $::env(STA_SPEF)
 read_spef $::env(STA_SPEF)
 
+report_clock_properties
+
 puts "check_setup:"
 check_setup -verbose
 puts "end of check_setup"
