@@ -2,8 +2,9 @@ filter_1k: 1 kHz gain and distortion of sc_lowpass at 250 mV peak
 .include $ROOT/circuit/sc_lowpass.spice
 .include $ROOT/bench/filter_pins.spice
 .param code=8
+.param amplitude=0.25
 
-vsignal signal 0 sin({vagnd} 0.25 1k 0)
+vsignal signal 0 sin({vagnd} {amplitude} 1k 0)
 
 .control
 save v(clk) v(vin) v(conv) v(xdut.p1) v(p2)

@@ -31,6 +31,7 @@ module sc_lowpass_model (
   real c[1:7];
   real cp1, cp2;
   real inverse_gain[1:2][0:GAIN_POINTS-1];
+  real input_error_knot[1:2][0:GAIN_POINTS-1];
   // index 0 at the full rate, 1 at the half rate
   real ugf[0:1][1:2][1:2];
   real slew_rise[0:1][1:2], slew_fall[0:1][1:2];
@@ -127,6 +128,12 @@ module sc_lowpass_model (
 
     for (int i = 0; i < file_count; i++)
       if (!file_used[i]) $fatal(1, "sc_lowpass_model: %s holds the unknown name %s", path, file_names[i]);
+
+    for (int k = 1; k <= 2; k++) begin
+      input_error_knot[k][0] = 0.0;
+      for (int i = 0; i < GAIN_POINTS - 1; i++)
+        input_error_knot[k][i+1] = input_error_knot[k][i] + segment_error(k, i, GAIN_STEP_V);
+    end
   endtask
 
   // 1/A of an OTA at its output voltage, interpolated in dB and held beyond the table
@@ -141,6 +148,32 @@ module sc_lowpass_model (
     low = $ln(inverse_gain[k][i]);
     high = $ln(inverse_gain[k][i+1]);
     return $exp(low + fraction * (high - low));
+  endfunction
+
+  // integral of 1/A over the first x volts of table segment i, where 1/A is exponential in the output
+  function automatic real segment_error(int k, int i, real x);
+    real rate;
+    rate = $ln(inverse_gain[k][i+1] / inverse_gain[k][i]) / GAIN_STEP_V;
+    if (rate * rate * x * x < 1e-18) return inverse_gain[k][i] * x;
+    return inverse_gain[k][i] * ($exp(rate * x) - 1.0) / rate;
+  endfunction
+
+  function automatic real error_from_first(int k, real output_v);
+    real position;
+    int i;
+    position = (output_v - GAIN_FIRST_V) / GAIN_STEP_V;
+    if (position <= 0.0) return (output_v - GAIN_FIRST_V) * inverse_gain[k][0];
+    if (position >= GAIN_POINTS - 1)
+      return input_error_knot[k][GAIN_POINTS-1]
+             + (output_v - GAIN_FIRST_V - (GAIN_POINTS - 1) * GAIN_STEP_V) * inverse_gain[k][GAIN_POINTS-1];
+    i = $rtoi(position);
+    return input_error_knot[k][i] + segment_error(k, i, output_v - GAIN_FIRST_V - i * GAIN_STEP_V);
+  endfunction
+
+  // The table holds the small-signal gain at each output voltage, so the input that holds the output at u
+  // is the integral of 1/A from agnd to u, not u / A(u), which overstates it wherever the gain falls.
+  function automatic real input_error(int k, real u_v);
+    return error_from_first(k, agnd + u_v) - error_from_first(k, agnd);
   endfunction
 
   // virtual ground of OTA k as feedback * u[k] + offset, from the charge of its island in this phase
@@ -159,13 +192,16 @@ module sc_lowpass_model (
     return feedback(k) * u[k] + offset(k, input_v);
   endfunction
 
-  // single-pole OTA, du/dt = -wu (vg + u / A), over h ns with vin linear between the ends of the step
+  // single-pole OTA, du/dt = -wu (vg + e(u)), over h ns with vin linear between the ends of the step and
+  // e(u) linear about the present output
   task automatic settle(int k, real h, real input_start, real input_end, real scale);
-    real loop, tau, target_start, target_end, slope, next, limit;
-    loop = feedback(k) + inverse_gain_at(k, agnd + u[k]);
+    real inverse, loop, held, tau, target_start, target_end, slope, next, limit;
+    inverse = inverse_gain_at(k, agnd + u[k]);
+    loop = feedback(k) + inverse;
+    held = input_error(k, u[k]) - inverse * u[k];
     tau = 1e9 / (2.0 * PI * ugf[rate][k][phase] * scale * loop);
-    target_start = -offset(k, input_start) / loop;
-    target_end = -offset(k, input_end) / loop;
+    target_start = -(offset(k, input_start) + held) / loop;
+    target_end = -(offset(k, input_end) + held) / loop;
     slope = (target_end - target_start) / h;
     next = target_end - slope * tau + (u[k] - target_start + slope * tau) * $exp(-h / tau);
     limit = (next > u[k] ? slew_rise[rate][k] : slew_fall[rate][k]) * scale * 1e-3 * h;

@@ -1,13 +1,17 @@
 // Tone bench of the model: vin at each falling clk edge and vout at each rising one, written to +out=FILE.
+// +half runs it at the half rate, on a 20 kHz clock.
 `timescale 1ns / 1ps
 
 module sc_lowpass_model_tb;
 
-  localparam real PERIOD_NS = 25000.0;
+  localparam real FULL_PERIOD_NS = 25000.0;
   localparam real PI = 3.14159265358979;
 
   logic clk = 1'b1;
   logic en = 1'b1;
+  logic half = 1'b0;
+  real period_ns = FULL_PERIOD_NS;
+  bit configured = 0;
   logic [3:0] trim = 4'd8;
   real vin, vout;
   real agnd = 0.45;
@@ -16,7 +20,7 @@ module sc_lowpass_model_tb;
   int code, fd;
   string path;
 
-  sc_lowpass_model dut (.clk(clk), .en(en), .trim(trim), .vin(vin), .vout(vout));
+  sc_lowpass_model dut (.clk(clk), .en(en), .half(half), .trim(trim), .vin(vin), .vout(vout));
 
   function automatic real plusarg_real(string name, real default_value);
     real value;
@@ -40,9 +44,14 @@ module sc_lowpass_model_tb;
     stop_ns = plusarg_real("stop", 1.76e-3) * 1e9;
     if ($value$plusargs("trim=%d", code)) trim = code;
     if ($test$plusargs("disable")) en = 1'b0;
+    if ($test$plusargs("half")) begin
+      half = 1'b1;
+      period_ns = 2.0 * FULL_PERIOD_NS;
+    end
     fd = $fopen(path, "w");
     if (fd == 0) $fatal(1, "sc_lowpass_model_tb: cannot write %s", path);
     vin = signal(0.0);
+    configured = 1;
   end
 
   // vin moves on a 50 ns grid that falls between clock edges, so the model and the bench read the same value
@@ -55,7 +64,10 @@ module sc_lowpass_model_tb;
   end
 
   // clk starts high, as in the transistor benches
-  always #(PERIOD_NS / 2) clk = ~clk;
+  initial begin
+    wait (configured);
+    forever #(period_ns / 2) clk = ~clk;
+  end
 
   always @(negedge clk) $fdisplay(fd, "fall %.6f %.9f", $realtime, vin);
   always @(posedge clk) $fdisplay(fd, "rise %.6f %.9f", $realtime, vout);
