@@ -78,9 +78,9 @@ crossings: deps layout
 spread: deps
 	signoff sim bench/spread.toml bias_trim trim --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/spread
 
-# the model's response and THD at tt into doc/, on the parameters of the model bench at tt; run by hand and
-# never by CI
-.PHONY: model-response model-thd
+# the model's response at both rates and its THD at tt into doc/, on the parameters of the model bench at tt;
+# run by hand and never by CI
+.PHONY: model-response model-thd model-thd-compare
 MODEL_PARAMS := build/model_tt/spec/model/tt/model.params
 RUN ?= build/signoff/sc_lowpass/spec
 
@@ -92,6 +92,16 @@ model-response: $(MODEL_PARAMS)
 
 model-thd: $(MODEL_PARAMS)
 	$(PYTHON) -m sclp.model thd --params $(MODEL_PARAMS)
+
+# the model's THD against transistor filter_1k runs at 150, 250 and 350 mV peak at tt, into doc/; by hand, never
+# by CI
+THD_RUN := build/thd_compare
+
+$(THD_RUN)/spec/table.md:
+	signoff sim $(CONFIG) filter_1k --corner tt --at amplitude=0.15,0.25,0.35 -j 2 --out $(THD_RUN)
+
+model-thd-compare: $(MODEL_PARAMS) $(THD_RUN)/spec/table.md
+	$(PYTHON) -m sclp.model thd-compare --params $(MODEL_PARAMS) --run $(THD_RUN)/spec
 
 clean:
 	rm -rf build

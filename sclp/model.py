@@ -1,13 +1,14 @@
 """Runs of the real-number model in Icarus: tones in, the same edge samples and sine fits as the transistor benches."""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import capacitors, measure, post
+from . import capacitors, measure, plots, post
 from .macro import ROOT
 
 SOURCES = (ROOT / "model/sc_lowpass_model.sv", ROOT / "model/sc_lowpass_model_tb.sv")
@@ -29,12 +30,14 @@ def compile_bench(folder):
     return binary
 
 
-def run_tones(binary, params, out, tones, trim=8, stop=STOP_S, offset=0.0, enable=True):
-    """Runs the tone bench with one or two (frequency, amplitude) tones on agnd plus offset; returns the samples'
-    path."""
+def run_tones(binary, params, out, tones, trim=8, stop=STOP_S, offset=0.0, enable=True, half=False):
+    """Runs the tone bench with one or two (frequency, amplitude) tones on agnd plus offset, on a 20 kHz clock
+    with half high if asked; returns the samples' path."""
     arguments = [f"+params={params}", f"+out={out}", f"+trim={trim}", f"+stop={stop:.9g}", f"+offset={offset:.9g}"]
     if not enable:
         arguments.append("+disable")
+    if half:
+        arguments.append("+half")
     for index, (frequency, amplitude) in enumerate(tones):
         suffix = "" if index == 0 else str(index + 1)
         arguments += [f"+frequency{suffix}={frequency:.9g}", f"+amplitude{suffix}={amplitude:.9g}"]
@@ -73,11 +76,22 @@ def read_samples(path, settle=post.SETTLE_S):
     return fall_t, vin, rise_t, out
 
 
-def gain_1k(binary, params, folder, amplitude=0.25, frequency=1e3, trim=8):
-    """The model's figures at one tone, reduced as filter_1k is."""
-    path = run_tones(binary, params, Path(folder) / f"tone_{frequency:g}hz_{amplitude * 1e3:g}mv.txt",
-                     [(frequency, amplitude)], trim)
-    return post.sine_gain(*read_samples(path), frequency)
+def ideal_db(frequency, half=False):
+    """The counts' sampled response at the clock of either rate."""
+    clock = capacitors.CLOCK_HZ / 2 if half else capacitors.CLOCK_HZ
+    return float(20 * np.log10(np.abs(capacitors.response(frequency, clock_hz=clock))))
+
+
+def gain_1k(binary, params, folder, amplitude=0.25, frequency=1e3, trim=8, half=False):
+    """The model's figures at one tone, reduced as filter_1k is (or half_rate_gain, with half), the gain error
+    against the ideal at that rate's clock."""
+    stretch = 2 if half else 1
+    name = f"tone_{'half_' if half else ''}{frequency:g}hz_{amplitude * 1e3:g}mv.txt"
+    path = run_tones(binary, params, Path(folder) / name, [(frequency, amplitude)], trim, stop=STOP_S * stretch,
+                     half=half)
+    result = post.sine_gain(*read_samples(path, post.SETTLE_S * stretch), frequency)
+    result["gain_err_db"] = result["gain_db"] - ideal_db(frequency, half)
+    return result
 
 
 RESPONSE_HZ = (100, 200, 300, 500, 700, 1e3, 1.5e3, 2e3, 2.5e3, 3e3, 3.5e3, 4e3, 5e3, 6e3, 7e3, 8e3, 9e3, 10e3,
@@ -85,25 +99,39 @@ RESPONSE_HZ = (100, 200, 300, 500, 700, 1e3, 1.5e3, 2e3, 2.5e3, 3e3, 3.5e3, 4e3,
 RESPONSE_MV = 100
 STOP_HZ = (12e3, 14e3, 16e3, 19e3)
 THD_MV = (50, 100, 150, 200, 250, 300, 350, 400)
+# transistor filter_1k runs at tt that the model's THD is compared with
+COMPARE_MV = (150, 250, 350)
 
 
-def tone_stop(frequency):
+def rate_plan(half):
+    """Frequencies of the curve, passband reference and stopband tones of either rate, all halved at the half
+    rate, with the time stretch of its longer periods."""
+    scale = 0.5 if half else 1.0
+    return {"response": [frequency * scale for frequency in RESPONSE_HZ], "pass": 1e3 * scale,
+            "stop": [frequency * scale for frequency in STOP_HZ], "stretch": 2 if half else 1}
+
+
+def tone_stop(frequency, half=False):
     """Long enough for two whole periods of a low tone after the settling time."""
-    return max(STOP_S, post.SETTLE_S + 2 / frequency + 0.05e-3)
+    stretch = rate_plan(half)["stretch"]
+    return max(STOP_S * stretch, post.SETTLE_S * stretch + 2 / frequency + 0.05e-3 * stretch)
 
 
-def single_tone_gain(binary, params, folder, frequency, amplitude):
-    path = run_tones(binary, params, Path(folder) / f"tone_{frequency:g}hz.txt", [(frequency, amplitude)],
-                     stop=tone_stop(frequency))
-    vin_t, vin, out_t, out = read_samples(path)
+def single_tone_gain(binary, params, folder, frequency, amplitude, half=False):
+    path = run_tones(binary, params, Path(folder) / f"tone_{'half_' if half else ''}{frequency:g}hz.txt",
+                     [(frequency, amplitude)], stop=tone_stop(frequency, half), half=half)
+    vin_t, vin, out_t, out = read_samples(path, post.SETTLE_S * rate_plan(half)["stretch"])
     input_amplitude = measure.tone_fit(vin_t, vin, [frequency])[0][0]
     return 20 * np.log10(measure.tone_fit(out_t, out, [frequency])[0][0] / input_amplitude)
 
 
-def stop_attenuation(binary, params, folder, frequency):
-    """As filter_stop: 1 kHz and the stopband tone at 100 mV each."""
-    path = run_tones(binary, params, Path(folder) / f"stop_{frequency:g}hz.txt", [(1e3, 0.1), (frequency, 0.1)])
-    return post.two_tone_attenuation(*read_samples(path), frequency)["atten_db"]
+def stop_attenuation(binary, params, folder, frequency, half=False):
+    """As filter_stop (or half_rate_stop): the passband reference and the stopband tone at 100 mV each."""
+    plan = rate_plan(half)
+    path = run_tones(binary, params, Path(folder) / f"stop_{'half_' if half else ''}{frequency:g}hz.txt",
+                     [(plan["pass"], 0.1), (frequency, 0.1)], stop=STOP_S * plan["stretch"], half=half)
+    samples = read_samples(path, post.SETTLE_S * plan["stretch"])
+    return post.two_tone_attenuation(*samples, frequency, plan["pass"])["atten_db"]
 
 
 def attempt(rows, failures, key, action):
@@ -113,41 +141,72 @@ def attempt(rows, failures, key, action):
         failures[key] = str(error)
 
 
-def response(binary, params, folder):
-    """Gain at each frequency of the curve, the 1 kHz figures of filter_1k and the attenuation of filter_stop."""
+def response(binary, params, folder, half=False):
+    """Gain at each frequency of the curve, the passband gain of filter_1k and the attenuation of filter_stop, or
+    of half_rate_gain and half_rate_stop at the half rate."""
+    plan = rate_plan(half)
     gains, stops, failures = {}, {}, {}
-    for frequency in RESPONSE_HZ:
+    for frequency in plan["response"]:
         attempt(gains, failures, frequency,
-                lambda: single_tone_gain(binary, params, folder, frequency, RESPONSE_MV / 1e3))
-    attempt(gains, failures, "1k", lambda: gain_1k(binary, params, folder)["gain_db"])
-    for frequency in STOP_HZ:
-        attempt(stops, failures, frequency, lambda: stop_attenuation(binary, params, folder, frequency))
+                lambda: single_tone_gain(binary, params, folder, frequency, RESPONSE_MV / 1e3, half))
+    attempt(gains, failures, "pass", lambda: gain_1k(binary, params, folder, frequency=plan["pass"],
+                                                      half=half)["gain_db"])
+    for frequency in plan["stop"]:
+        attempt(stops, failures, frequency, lambda: stop_attenuation(binary, params, folder, frequency, half))
     return gains, stops, failures
 
 
-def thd(binary, params, folder):
+def thd(binary, params, folder, amplitudes=THD_MV):
     rows, failures = {}, {}
-    for amplitude in THD_MV:
+    for amplitude in amplitudes:
         attempt(rows, failures, amplitude, lambda: gain_1k(binary, params, folder, amplitude / 1e3))
     return rows, failures
 
 
-def comparison(gains, stops, run, corner="tt", name=None):
+def logged_points(run, bench, figure):
+    """A figure of every run of a bench in a signoff run folder, by the name of the run's folder."""
+    points = {}
+    for log in sorted(Path(run, bench).glob("*/post.log")):
+        value = post.logged_figure(log, figure)
+        if value is not None:
+            points[log.parent.name] = value
+    return points
+
+
+def half_rate_points(run):
+    """The 500 Hz gain of each corner's half_rate_gain run, and the attenuation of its half_rate_stop runs."""
+    gains = {corner: error + ideal_db(500.0, True)
+             for corner, error in logged_points(run, "half_rate_gain", "gain_err_db").items()}
+    stops = {}
+    for name, value in logged_points(run, "half_rate_stop", "atten_db").items():
+        if "_fin_" in name:
+            corner, frequency = name.rsplit("_fin_", 1)
+            stops.setdefault(corner, []).append((float(frequency), value))
+    return gains, stops
+
+
+def comparison(gains, stops, run, corner="tt", name=None, half=False):
     """Lines of the model against the transistor figures of a signoff run folder, and whether all were there."""
-    lines = [f"Model against the transistors at {corner}, from {name or run}", "",
-             "| Figure | Model | Transistors | Model minus transistors |", "|---|---|---|---|"]
+    plan = rate_plan(half)
+    lines = [f"Model against the transistors at {corner}, {'20' if half else '40'} kHz clock, from {name or run}",
+             "", "| Figure | Model | Transistors | Model minus transistors |", "|---|---|---|---|"]
     complete = True
-    transistor_gain = post.gain_points(run).get(corner)
-    if transistor_gain is None or "1k" not in gains:
-        complete = False
-        lines.append(f"| 1 kHz gain, 250 mV peak (dB) | {_cell(gains.get('1k'))} | {_cell(transistor_gain)} | missing |")
+    if half:
+        gain_points, stop_points = half_rate_points(run)
     else:
-        lines.append(f"| 1 kHz gain, 250 mV peak (dB) | {gains['1k']:.3f} | {transistor_gain:.3f} | "
-                     f"{gains['1k'] - transistor_gain:+.3f} |")
-    transistor_stops = dict(post.stop_points(run).get(corner, []))
-    for frequency in STOP_HZ:
+        gain_points, stop_points = post.gain_points(run), post.stop_points(run)
+    transistor_gain = gain_points.get(corner)
+    label = f"{_frequency(plan['pass'])} gain, 250 mV peak (dB)"
+    if transistor_gain is None or "pass" not in gains:
+        complete = False
+        lines.append(f"| {label} | {_cell(gains.get('pass'))} | {_cell(transistor_gain)} | missing |")
+    else:
+        lines.append(f"| {label} | {gains['pass']:.3f} | {transistor_gain:.3f} | "
+                     f"{gains['pass'] - transistor_gain:+.3f} |")
+    transistor_stops = dict(stop_points.get(corner, []))
+    for frequency in plan["stop"]:
         modelled, measured = stops.get(frequency), transistor_stops.get(frequency)
-        label = f"attenuation at {frequency / 1e3:g} kHz (dB)"
+        label = f"attenuation at {_frequency(frequency)} (dB)"
         if modelled is None or measured is None:
             complete = False
             lines.append(f"| {label} | {_cell(modelled)} | {_cell(measured)} | missing |")
@@ -160,9 +219,65 @@ def _cell(value):
     return "missing" if value is None else f"{value:.3f}"
 
 
+def _frequency(value):
+    return f"{value / 1e3:g} kHz" if value >= 1e3 else f"{value:g} Hz"
+
+
+def transistor_thd(run, corner="tt"):
+    """THD of the filter_1k runs of a signoff run folder at each amplitude in mV, from the folders that
+    signoff sim --at amplitude=... names after the corner and the amplitude in volts."""
+    points = {}
+    for name, value in logged_points(run, "filter_1k", "thd_dbc").items():
+        match = re.fullmatch(rf"{re.escape(corner)}_amplitude_([0-9.]+)", name)
+        if match:
+            points[round(float(match.group(1)) * 1e3)] = value
+    return points
+
+
+def thd_rows(modelled, measured, amplitudes=COMPARE_MV):
+    """Rows of the THD comparison, each with whether the two part by more than 3 dB where either lies above
+    -90 dBc, and whether every figure was there."""
+    rows, complete = [], True
+    for amplitude in amplitudes:
+        model_value, transistor_value = modelled.get(amplitude), measured.get(amplitude)
+        if model_value is None or transistor_value is None:
+            complete = False
+            rows.append(f"{amplitude},{_number(model_value)},{_number(transistor_value)},missing,missing")
+            continue
+        difference = model_value - transistor_value
+        parted = abs(difference) > 3 and max(model_value, transistor_value) > -90
+        rows.append(f"{amplitude},{model_value:.2f},{transistor_value:.2f},{difference:+.2f},{'yes' if parted else 'no'}")
+    return rows, complete
+
+
+def _number(value):
+    return "missing" if value is None else f"{value:.2f}"
+
+
+def write_response(out, gains, stops, failures, args, half):
+    """The curve as CSV and the comparison with the run folder as text, for either rate."""
+    plan = rate_plan(half)
+    suffix = "_half" if half else ""
+    rows = [f"{frequency:g},{gains[frequency]:.4f},{ideal_db(frequency, half):.4f}" if frequency in gains
+            else f"{frequency:g},failed,{ideal_db(frequency, half):.4f}" for frequency in plan["response"]]
+    table = out / f"model_response{suffix}.csv"
+    table.write_text("frequency_hz,model_gain_db,ideal_gain_db\n" + "\n".join(rows) + "\n")
+    lines, complete = comparison(gains, stops, args.run, name=args.run_name, half=half)
+    benches = ("half_rate_gain", "half_rate_stop") if half else ("filter_1k", "filter_stop")
+    lines += ["", f"Model parameters: {args.params}. Curve from single tones of {RESPONSE_MV} mV peak, the "
+              f"{_frequency(plan['pass'])} gain as {benches[0]} takes it and the attenuation from two tones of 100 mV "
+              f"peak as {benches[1]} takes it. Written by python3 -m sclp.model response."]
+    lines += [f"Failed: {key}: {reason}" for key, reason in failures.items()]
+    if not complete:
+        lines.append(f"Transistor figures missing from {args.run}.")
+    (out / f"model_response{suffix}.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return table, complete
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sweep", choices=["response", "thd"])
+    parser.add_argument("sweep", choices=["response", "thd", "thd-compare"])
     parser.add_argument("--params", required=True, help="parameter file of the model bench at tt")
     parser.add_argument("--run", default="build/signoff/sc_lowpass/spec", help="signoff run folder")
     parser.add_argument("--run-name", help="how the comparison names the run, instead of its folder")
@@ -179,24 +294,16 @@ def main():
         binary, failed = None, True
         message = str(error)
     if args.sweep == "response":
-        gains, stops, failures = response(binary, args.params, args.work) if binary else ({}, {}, {})
-        if not binary:
-            failures = {"setup": message}
-        rows = [f"{frequency:g},{gains[frequency]:.4f},{float(capacitors.gain_db(frequency)):.4f}"
-                if frequency in gains else f"{frequency:g},failed,{float(capacitors.gain_db(frequency)):.4f}"
-                for frequency in RESPONSE_HZ]
-        (out / "model_response.csv").write_text("frequency_hz,model_gain_db,ideal_gain_db\n" + "\n".join(rows) + "\n")
-        lines, complete = comparison(gains, stops, args.run, name=args.run_name)
-        lines += ["", f"Model parameters: {args.params}. Curve from single tones of {RESPONSE_MV} mV peak, the 1 kHz "
-                  "gain as filter_1k takes it and the attenuation from two tones of 100 mV peak as filter_stop "
-                  "takes it. Written by python3 -m sclp.model response."]
-        lines += [f"Failed: {key}: {reason}" for key, reason in failures.items()]
-        if not complete:
-            lines.append(f"Transistor figures missing from {args.run}.")
-        (out / "model_response.txt").write_text("\n".join(lines) + "\n")
-        print("\n".join(lines))
-        failed = failed or bool(failures) or not complete
-    else:
+        for half in (False, True):
+            gains, stops, failures = response(binary, args.params, args.work, half) if binary else ({}, {}, {})
+            if not binary:
+                failures = {"setup": message}
+            table, complete = write_response(out, gains, stops, failures, args, half)
+            failed = failed or bool(failures) or not complete
+        transistor_gains, transistor_stops = half_rate_points(args.run)
+        plots.model_half_response_plot(out / "model_response_half.png", table, transistor_gains.get("tt"),
+                                       sorted(transistor_stops.get("tt", [])))
+    elif args.sweep == "thd":
         rows, failures = thd(binary, args.params, args.work) if binary else ({}, {"setup": message})
         lines = ["amplitude_mv,gain_db,thd_dbc"]
         for amplitude in THD_MV:
@@ -209,9 +316,26 @@ def main():
         for key, reason in failures.items():
             print(f"failed: {key}: {reason}")
         failed = failed or bool(failures)
+    else:
+        rows, failures = thd(binary, args.params, args.work, COMPARE_MV) if binary else ({}, {"setup": message})
+        modelled = {amplitude: row["thd_dbc"] for amplitude, row in rows.items()}
+        lines, complete = thd_rows(modelled, transistor_thd(args.run))
+        lines.insert(0, "amplitude_mv,model_thd_dbc,transistor_thd_dbc,model_minus_transistors_db,parted")
+        table = out / "model_thd_compare.csv"
+        table.write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        for key, reason in failures.items():
+            print(f"failed: {key}: {reason}")
+        if not complete:
+            print(f"failed: THD figures missing from the model runs or from {args.run}")
+        else:
+            plots.thd_compare_plot(out / "model_thd_compare.png", table)
+        failed = failed or bool(failures) or not complete
     if failed:
         sys.exit("model: some runs failed or figures are missing, see above")
 
 
 if __name__ == "__main__":
     main()
+
+

@@ -45,13 +45,14 @@ def main():
 
     feedback = model_params.feedback_factors(values)
     for ota in model_params.OTAS:
-        for phase in model_params.PHASES:
-            crossover = values[f"ota{ota}_ugf_phase{phase}_hz"] * feedback[ota, phase]
-            print(f"crossover{ota}_phase{phase}_khz = {crossover / 1e3:.1f}")
         gains = [values[f"ota{ota}_gain_db_{mv}mv"] for mv in model_params.GAIN_MV if 200 <= mv <= 700]
         print(f"ota{ota}_least_gain_db = {min(gains):.2f}")
-        print(f"ota{ota}_slew_rise_v_per_us = {values[f'ota{ota}_slew_rise_v_per_us']:.4f}")
-        print(f"ota{ota}_slew_fall_v_per_us = {values[f'ota{ota}_slew_fall_v_per_us']:.4f}")
+        for rate in model_params.RATES.values():
+            for phase in model_params.PHASES:
+                crossover = values[f"ota{ota}_ugf_{rate}phase{phase}_hz"] * feedback[ota, phase]
+                print(f"crossover{ota}_{rate}phase{phase}_khz = {crossover / 1e3:.1f}")
+            for edge in ("rise", "fall"):
+                print(f"ota{ota}_slew_{rate}{edge}_v_per_us = {values[f'ota{ota}_slew_{rate}{edge}_v_per_us']:.4f}")
     print(f"model_gain_db = {modelled['gain_db']:.4f}")
     print(f"model_gain_err_db = {modelled['gain_err_db']:.4f}")
     print(f"model_thd_dbc = {modelled['thd_dbc']:.2f}")

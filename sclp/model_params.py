@@ -117,7 +117,15 @@ def read(path):
         values[name.strip()] = number_value
     return values
 
-def held_deck(title, header, netlist, phase, breaks=None, control=()):
+def held_filter(half=0):
+    """The held filter's pins, with half low as the file has it or high for the half rate."""
+    text = HELD_FILTER.read_text()
+    if text.count(".param half=0\n") != 1:
+        raise measure.MeasurementError(f"{HELD_FILTER} needs exactly one line '.param half=0'")
+    return text.replace(".param half=0\n", f".param half={half}\n")
+
+
+def held_deck(title, header, netlist, phase, breaks=None, control=(), half=0):
     """The filter held in one phase with its loop breaks (bench/held_top.spice), each break source replaceable."""
     top = HELD_TOP.read_text()
     for ota, line in (breaks or {}).items():
@@ -126,7 +134,7 @@ def held_deck(title, header, netlist, phase, breaks=None, control=()):
             raise measure.MeasurementError(f"{HELD_TOP} needs exactly one line {old.strip()!r}")
         top = top.replace(old, line + "\n")
     return "\n".join([title, SHUNT, f".include {header}", f".include {netlist}", f".param phase={phase}", top,
-                      HELD_FILTER.read_text(), ".control", *control, ".endc", ".end"]) + "\n"
+                      held_filter(half), ".control", *control, ".endc", ".end"]) + "\n"
 
 
 def gain_breaks():
@@ -214,10 +222,22 @@ def slew_rates(time, output, start=SLEW_START_S, back=SLEW_BACK_S):
     return rates
 
 
-def unity_gain(logs, feedback):
+def loop_deck(header, netlist, phase, half=0):
+    """bench/ota_loop.sp with the shunt of the held decks, and the held filter written out when half is high."""
+    title, body = noise.loop_deck(header, netlist, phase).split("\n", 1)
+    if half:
+        include = f".include {HELD_FILTER}\n"
+        if body.count(include) != 1:
+            raise measure.MeasurementError(f"the loop deck needs exactly one line {include.strip()!r}")
+        body = body.replace(include, held_filter(half))
+    return "\n".join([title, SHUNT, body])
+
+
+def unity_gain(logs, feedback, half=0):
     """Each OTA's unity-gain frequency in each phase: the crossover that the loop deck of that phase prints, over
     the feedback factor that the model gives the loop, so the model settles with the measured crossover."""
-    return {f"ota{ota}_ugf_phase{phase}_hz": noise.crossover(logs[phase], f"ugf_int{ota}_hz") / feedback[ota, phase]
+    return {f"ota{ota}_ugf_{RATES[half]}phase{phase}_hz":
+            noise.crossover(logs[phase], f"ugf_int{ota}_hz") / feedback[ota, phase]
             for phase in PHASES for ota in OTAS}
 
 
@@ -278,25 +298,27 @@ def block_runs(header, netlist, folder, vagnd):
                               1, gain_breaks(), gain_control(vagnd)), run, "gain")
     values.update(gain_table(log, run / "gain_sweep.dat"))
 
-    logs = {}
-    for phase in PHASES:
-        title, body = noise.loop_deck(header, netlist, phase).split("\n", 1)
-        logs[phase] = macro.run("\n".join([title, SHUNT, body]), _folder(folder / f"loop_phase{phase}"),
-                                f"loop_phase{phase}")
-    values.update(unity_gain(logs, feedback))
+    # the OTA figures at each rate, on the same netlist with half low and then high
+    for half, rate in RATES.items():
+        logs = {}
+        for phase in PHASES:
+            name = f"loop_{rate}phase{phase}"
+            logs[phase] = macro.run(loop_deck(header, netlist, phase, half), _folder(folder / name), name)
+        values.update(unity_gain(logs, feedback, half))
 
-    for ota in OTAS:
-        phase = SLEW_PHASE[ota]
-        output = "u1" if ota == 1 else "vout"
-        deck = held_deck(f"model_params: slew of OTA {ota} in phase {phase}", header, netlist, phase,
-                         {ota: slew_breaks(ota, feedback[ota, phase], vagnd)},
-                         [f"save v({output})", f"tran 5n {SLEW_STOP_S:g}", f"wrdata slew.dat v({output})"])
-        run = _folder(folder / f"slew_ota{ota}")
-        macro.run(deck, run, f"slew_ota{ota}")
-        time, waves = measure.read_columns(run / "slew.dat", ["out"])
-        rates = slew_rates(time, waves["out"])
-        values[f"ota{ota}_slew_rise_v_per_us"] = rates["rise"]
-        values[f"ota{ota}_slew_fall_v_per_us"] = rates["fall"]
+        for ota in OTAS:
+            phase = SLEW_PHASE[ota]
+            output = "u1" if ota == 1 else "vout"
+            deck = held_deck(f"model_params: slew of OTA {ota} in phase {phase}, half {half}", header, netlist,
+                             phase, {ota: slew_breaks(ota, feedback[ota, phase], vagnd)},
+                             [f"save v({output})", f"tran 5n {SLEW_STOP_S:g}", f"wrdata slew.dat v({output})"], half)
+            name = f"slew_{rate}ota{ota}"
+            run = _folder(folder / name)
+            macro.run(deck, run, name)
+            time, waves = measure.read_columns(run / "slew.dat", ["out"])
+            rates = slew_rates(time, waves["out"])
+            values[f"ota{ota}_slew_{rate}rise_v_per_us"] = rates["rise"]
+            values[f"ota{ota}_slew_{rate}fall_v_per_us"] = rates["fall"]
     return values
 
 

@@ -67,22 +67,30 @@ def read_csv(path, columns):
 
 
 def model_response_plot(out, table, run=None):
+    gain = post.gain_points(run).get("tt") if run is not None else None
+    stops = sorted(post.stop_points(run).get("tt", [])) if run is not None else []
+    model_curve(out, table, gain, stops, 1e3, ("filter_1k", "filter_stop"), "40 kHz clock")
+
+
+def model_half_response_plot(out, table, gain=None, stops=()):
+    model_curve(out, table, gain, stops, 500.0, ("half_rate_gain", "half_rate_stop"), "20 kHz clock, half high")
+
+
+def model_curve(out, table, gain, stops, pass_hz, benches, rate):
+    """The model's curve against the ideal one, with the transistors' passband gain and their attenuation hung
+    from it, because the stopband benches give attenuation against the passband tone."""
     rows = read_csv(table, ["frequency_hz", "model_gain_db", "ideal_gain_db"])
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(rows[:, 0] / 1e3, rows[:, 2], color="grey", linewidth=1, label="ideal sampled response of the counts")
     axis.plot(rows[:, 0] / 1e3, rows[:, 1], ".-", label="model, tt parameters")
-    if run is not None:
-        gain = post.gain_points(run).get("tt")
-        stops = sorted(post.stop_points(run).get("tt", []))
-        if gain is not None:
-            axis.plot([1.0], [gain], "s", color="C3", label="transistors, tt, filter_1k")
-        if gain is not None and stops:
-            # filter_stop gives attenuation against 1 kHz, so its points hang from the filter_1k gain
+    if gain is not None:
+        axis.plot([pass_hz / 1e3], [gain], "s", color="C3", label=f"transistors, tt, {benches[0]}")
+        if stops:
             axis.plot([f / 1e3 for f, _ in stops], [gain - a for _, a in stops], "o", color="C3",
-                      label="transistors, tt, filter_stop")
+                      label=f"transistors, tt, {benches[1]}")
     axis.set_ylim(-70, 5)
-    finish(figure, axis, out, "frequency (kHz)", "gain (dB)", "real-number model in Icarus, make model-response",
-           "lower left")
+    finish(figure, axis, out, "frequency (kHz)", "gain (dB)",
+           f"real-number model in Icarus, {rate}, make model-response", "lower left")
 
 
 def model_thd_plot(out, table, run=None):
@@ -95,6 +103,14 @@ def model_thd_plot(out, table, run=None):
         axis.plot([250], [transistors], "s", color="C3", label="transistors, tt, filter_1k")
     axis.axhline(-55, color="grey", linestyle=":", label="-55 dBc")
     finish(figure, axis, out, "input amplitude (mV peak)", "THD (dBc)", "real-number model in Icarus, make model-thd")
+
+
+def thd_compare_plot(out, table):
+    rows = read_csv(table, ["amplitude_mv", "model_thd_dbc", "transistor_thd_dbc"])
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=80)
+    axis.plot(rows[:, 0], rows[:, 1], "o-", label="model, tt parameters")
+    axis.plot(rows[:, 0], rows[:, 2], "s--", color="C3", label="transistors, tt, filter_1k")
+    finish(figure, axis, out, "input amplitude (mV peak)", "THD at 1 kHz (dBc)", "make model-thd-compare")
 
 
 def main():

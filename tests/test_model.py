@@ -1,7 +1,10 @@
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from sclp import capacitors, measure, model, model_params, post
+from sclp import capacitors, measure, model, model_params, plots, post
 
 PHASE_S = 12.5e-6
 
@@ -16,9 +19,10 @@ def ideal(**changes):
     values = model_params.nominal()
     for ota in model_params.OTAS:
         values.update({f"ota{ota}_gain_db_{mv}mv": 200.0 for mv in model_params.GAIN_MV})
-        values.update({f"ota{ota}_ugf_phase{phase}_hz": 1e10 for phase in model_params.PHASES})
-        values[f"ota{ota}_slew_rise_v_per_us"] = 1e6
-        values[f"ota{ota}_slew_fall_v_per_us"] = 1e6
+        for rate in model_params.RATES.values():
+            values.update({f"ota{ota}_ugf_{rate}phase{phase}_hz": 1e10 for phase in model_params.PHASES})
+            values[f"ota{ota}_slew_{rate}rise_v_per_us"] = 1e6
+            values[f"ota{ota}_slew_{rate}fall_v_per_us"] = 1e6
     values.update(changes)
     return values
 
@@ -134,6 +138,7 @@ def test_disabled_model_holds_agnd(binary, tmp_path):
     (lambda text: text.replace("unit_pf = 0.1", "unit_pf = nan"), "not a finite number"),
     (lambda text: text.replace("unit_pf = 0.1", "unit_pf 0.1"), "not 'name = value'"),
     (lambda text: text + "unit_pf = 0.2\n", "twice"),
+    (lambda text: text.replace("ota2_ugf_half_phase1_hz = 1e+10\n", ""), "has no ota2_ugf_half_phase1_hz"),
     (lambda text: text.replace("ota1_slew_rise_v_per_us = 1000000", "ota1_slew_rise_v_per_us = 0"), "positive"),
 ])
 def test_garbled_parameter_file_stops_the_model(binary, tmp_path, edit, message):
@@ -166,3 +171,117 @@ def test_sample_file_reduces_like_the_filter_bench(tmp_path):
         model.read_samples(path)
     with pytest.raises(measure.MeasurementError, match="missing"):
         model.read_samples(tmp_path / "absent.txt")
+
+
+def test_half_rate_gives_the_counts_response_at_20_khz(binary, tmp_path):
+    path = params(tmp_path, ideal())
+    result = model.gain_1k(binary, path, tmp_path, frequency=500.0, half=True)
+    assert result["gain_err_db"] == pytest.approx(0, abs=3e-3)
+    for frequency in (2e3, 6e3, 9.5e3):
+        expected = model.ideal_db(frequency, half=True)
+        assert abs(expected - model.ideal_db(frequency)) > 0.5
+        assert model.single_tone_gain(binary, path, tmp_path, frequency, 0.1, half=True) == pytest.approx(expected,
+                                                                                                           abs=5e-3)
+    assert model.stop_attenuation(binary, path, tmp_path, 7e3, half=True) == pytest.approx(
+        model.ideal_db(500.0, True) - model.ideal_db(7e3, True), abs=0.05)
+
+
+def test_half_rate_settles_with_its_own_crossover(binary, tmp_path):
+    # OTA 2 at 5 us at full rate and 10 us at the half rate, whose phase lasts 25 us
+    values = ideal()
+    feedback = model_params.feedback_factors(values)[2, 1]
+    values["ota2_ugf_phase1_hz"] = 1 / (2 * np.pi * 5e-6 * feedback)
+    values["ota2_ugf_half_phase1_hz"] = 1 / (2 * np.pi * 10e-6 * feedback)
+    path = params(tmp_path, values, "half_settle.params")
+    samples = model.run_tones(binary, path, tmp_path / "half_step.txt", [(1e3, 0.0)], stop=60e-6, offset=0.1,
+                              half=True)
+    rise = [line.split() for line in samples.read_text().splitlines() if line.startswith("rise")]
+    expected = step_target(values) * (1 - (1 - feedback) * np.exp(-2 * PHASE_S / 10e-6))
+    assert float(rise[0][2]) - model_params.AGND_V == pytest.approx(expected, rel=2e-4)
+    assert abs(expected / (step_target(values) * (1 - (1 - feedback) * np.exp(-2 * PHASE_S / 5e-6))) - 1) > 5e-3
+
+
+def test_half_rate_slews_at_its_own_rate(binary, tmp_path):
+    values = ideal(ota2_slew_half_fall_v_per_us=0.0001, ota2_slew_fall_v_per_us=0.0002)
+    path = params(tmp_path, values, "half_slew.params")
+    samples = model.run_tones(binary, path, tmp_path / "half_slew.txt", [(1e3, 0.0)], stop=60e-6, offset=0.2,
+                              half=True)
+    rise = [line.split() for line in samples.read_text().splitlines() if line.startswith("rise")]
+    assert float(rise[0][2]) - model_params.AGND_V == pytest.approx(-0.0001e6 * 4 * PHASE_S, rel=1e-3)
+
+
+PROBE = """`timescale 1ns / 1ps
+module probe;
+  logic clk = 1'b0, en = 1'b0, half = 1'b0;
+  logic [3:0] trim = 4'd8;
+  real vin = 0.45, vout;
+  sc_lowpass_model dut (.*);
+  initial begin
+    #1;
+    $display("error_m300 = %.9e", dut.input_error(2, -0.3));
+    $display("error_m400 = %.9e", dut.input_error(2, -0.4));
+    $display("error_p200 = %.9e", dut.input_error(2, 0.2));
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_input_error_is_the_integral_of_the_inverse_gain(tmp_path):
+    # OTA 2's gain falls by 60 dB a volt below agnd and rises above it, so 1/A = 1e-4 exp(-b (v - agnd))
+    slope = 60 * np.log(10) / 20
+    gains = {f"ota2_gain_db_{mv}mv": 80 + 60 * (mv / 1e3 - 0.45) for mv in model_params.GAIN_MV}
+    path = params(tmp_path, ideal(**gains))
+    (tmp_path / "probe.sv").write_text(PROBE)
+    binary = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model.SOURCES[0]), str(tmp_path / "probe.sv")],
+                   check=True)
+    log = subprocess.run(["vvp", "-n", str(binary), f"+params={path}"], capture_output=True, text=True).stdout
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in log.splitlines() if " = " in line}
+
+    def integral(u):
+        return 1e-4 * (1 - np.exp(-slope * u)) / slope
+
+    assert found["error_m300"] == pytest.approx(integral(-0.3), rel=1e-6)
+    assert found["error_p200"] == pytest.approx(integral(0.2), rel=1e-6)
+    # below the table's last point at 0.1 V, 1/A is held
+    assert found["error_m400"] == pytest.approx(integral(-0.35) - 0.05 * 1e-4 * np.exp(slope * 0.35), rel=1e-6)
+    # u / A(u) would be 2.4 times larger at -0.3 V
+    assert abs(-0.3 * 1e-4 * np.exp(slope * 0.3) / integral(-0.3)) > 2
+
+
+HALF_RUN = Path(__file__).parent / "cases/half_rate_run"
+
+
+def test_half_rate_comparison_reads_the_run_folder():
+    gains, stops = model.half_rate_points(HALF_RUN)
+    assert gains["tt"] == pytest.approx(0.021 + model.ideal_db(500.0, True))
+    assert gains["ss_cold"] == pytest.approx(-0.15 + model.ideal_db(500.0, True))
+    assert sorted(stops["tt"]) == [(6000.0, 30.4), (7000.0, 52.1), (8000.0, 34.2), (9500.0, 30.25)]
+
+    modelled = {6000.0: 31.4, 7000.0: 50.1, 8000.0: 34.7, 9500.0: 30.0}
+    lines, complete = model.comparison({"pass": -0.30}, modelled, HALF_RUN, half=True)
+    assert complete
+    assert f"| 500 Hz gain, 250 mV peak (dB) | -0.300 | {gains['tt']:.3f} | {-0.30 - gains['tt']:+.3f} |" in lines
+    assert "| attenuation at 7 kHz (dB) | 50.10 | 52.10 | -2.00 |" in lines
+    assert "| attenuation at 9.5 kHz (dB) | 30.00 | 30.25 | -0.25 |" in lines
+
+    lines, complete = model.comparison({"pass": -0.30}, modelled, HALF_RUN, corner="ss_cold", half=True)
+    assert not complete and "| attenuation at 7 kHz (dB) | 50.100 | missing | missing |" in lines
+    _, complete = model.comparison({"pass": -0.30}, modelled, HALF_RUN / "absent", half=True)
+    assert not complete
+
+
+def test_half_rate_plot_is_drawn_from_the_curve_and_the_run(tmp_path):
+    plan = model.rate_plan(True)
+    assert plan["response"][0] == 50 and plan["response"][-1] == 9500 and plan["stop"] == [6e3, 7e3, 8e3, 9.5e3]
+    table = tmp_path / "model_response_half.csv"
+    rows = [f"{frequency:g},{model.ideal_db(frequency, True) - 0.01:.4f},{model.ideal_db(frequency, True):.4f}"
+            for frequency in plan["response"]]
+    table.write_text("frequency_hz,model_gain_db,ideal_gain_db\n" + "\n".join(rows) + "\n")
+    gains, stops = model.half_rate_points(HALF_RUN)
+    plots.model_half_response_plot(tmp_path / "half.png", table, gains["tt"], sorted(stops["tt"]))
+    assert (tmp_path / "half.png").stat().st_size > 10000
+    table.write_text("frequency_hz,gain\n50,1\n")
+    with pytest.raises(SystemExit, match="columns"):
+        plots.model_half_response_plot(tmp_path / "broken.png", table)

@@ -128,3 +128,42 @@ def test_incomplete_or_garbled_parameters_fail(tmp_path):
         model_params.read(tmp_path / "c.params")
     with pytest.raises(model_params.ParameterError, match="missing"):
         model_params.read(tmp_path / "absent.params")
+
+
+def test_half_rate_names_and_nominal_values():
+    names = model_params.names()
+    for ota in model_params.OTAS:
+        for phase in model_params.PHASES:
+            assert f"ota{ota}_ugf_half_phase{phase}_hz" in names
+        for edge in ("rise", "fall"):
+            assert f"ota{ota}_slew_half_{edge}_v_per_us" in names
+    assert len(names) == len(set(names))
+    values = model_params.nominal()
+    assert values["ota1_ugf_half_phase2_hz"] == pytest.approx(values["ota1_ugf_phase2_hz"] / 2)
+    assert values["ota2_slew_half_fall_v_per_us"] == pytest.approx(values["ota2_slew_fall_v_per_us"] / 2)
+
+
+def test_half_rate_unity_gain_takes_its_own_names():
+    values = model_params.nominal()
+    feedback = model_params.feedback_factors(values)
+    logs = {phase: "\n".join(f"ugf_int{ota}_hz = {2.5e5 * feedback[ota, phase]:.6e}" for ota in (1, 2))
+            for phase in (1, 2)}
+    result = model_params.unity_gain(logs, feedback, half=1)
+    assert sorted(result) == sorted(f"ota{ota}_ugf_half_phase{phase}_hz" for ota in (1, 2) for phase in (1, 2))
+    assert result == pytest.approx({name: 2.5e5 for name in result}, rel=1e-6)
+
+
+def test_half_rate_decks_raise_the_half_pin(tmp_path, monkeypatch):
+    held = model_params.held_deck("title", "header", "netlist", 2, control=["op"], half=1)
+    assert held.count(".param half=1\n") == 1 and ".param half=0" not in held
+    assert model_params.held_deck("title", "header", "netlist", 2, control=["op"]).count(".param half=0\n") == 1
+    loop = model_params.loop_deck("header", "netlist", 1, half=1)
+    assert loop.count(".param half=1\n") == 1 and "held_filter.spice" not in loop
+    assert f".include {model_params.HELD_FILTER}\n" in model_params.loop_deck("header", "netlist", 1)
+
+    # a held filter without its half line cannot be raised
+    broken = tmp_path / "held_filter.spice"
+    broken.write_text(model_params.HELD_FILTER.read_text().replace(".param half=0\n", ""))
+    monkeypatch.setattr(model_params, "HELD_FILTER", broken)
+    with pytest.raises(measure.MeasurementError, match="half=0"):
+        model_params.held_deck("title", "header", "netlist", 2, control=["op"], half=1)
