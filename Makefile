@@ -98,7 +98,7 @@ model-thd: $(MODEL_PARAMS)
 THD_RUN := build/thd_compare
 
 $(THD_RUN)/spec/table.md:
-	signoff sim $(CONFIG) filter_1k --corner tt --at amplitude=0.15,0.25,0.35 -j 2 --out $(THD_RUN)
+	signoff sim $(CONFIG) filter_1k --corner tt --samples 0 --at amplitude=0.15,0.25,0.35 -j 2 --out $(THD_RUN)
 
 model-thd-compare: $(MODEL_PARAMS) $(THD_RUN)/spec/table.md
 	$(PYTHON) -m sclp.model thd-compare --params $(MODEL_PARAMS) --run $(THD_RUN)/spec

@@ -242,7 +242,13 @@ Unknown outputs reported on known values
 
 Bench that never ended
    With the planted four-bit settle counter, ready never rose, and the bench waited on it for ever. Every wait
-   for ready now counts at most 128 clk cycles and records a failure when it runs out.
+   for ready now counts at most 256 clk cycles and records a failure when it runs out.
+
+Rate switch off a period boundary
+   A trial sc_ctrl that switched the rate on any rising clk edge passed ctrl_bench, whose three switches while
+   running each met a boundary by chance. The bench now also switches there and back eight times with the
+   filter off, each request at a random point of the macro clock. The trial then fails on a low time of 25 us at
+   the full rate and on half moving away from a rising edge of filter_clk.
 
 Real-number model
 -----------------
@@ -280,3 +286,13 @@ Input read before the testbench drives it
    At time 0 the model could take vin before the testbench's own initial block set it, and its first substep
    then saw a ramp from 0 V. The first phase settled 0.2 % away from the single-pole answer in the unit test.
    A change of vin in the time step of the last substep now replaces the substep's start value.
+
+Distortion above 300 mV
+   At tt the model gave -67.5 dBc at 350 mV peak against -86.6 dBc from the transistors. The gain table holds
+   each OTA's small-signal gain at its output voltage, and the model held the output where vg = -u / A(u). That
+   applies the gain at the end of the swing to the whole swing, so it overstates the input error wherever the
+   gain falls. The model now holds vg at minus the integral of 1/A from agnd to u, with the table interpolated in
+   dB as before, and settles each substep about the tangent of that curve. With the tt parameters of the model
+   bench it gives -107.9, -106.1 and -88.3 dBc at 150, 250 and 350 mV peak, against -100.9, -98.8 and -86.6 dBc
+   from filter_1k at the same amplitudes (``make model-thd-compare``). Below -90 dBc the two still part by about
+   7 dB.

@@ -285,3 +285,34 @@ def test_half_rate_plot_is_drawn_from_the_curve_and_the_run(tmp_path):
     table.write_text("frequency_hz,gain\n50,1\n")
     with pytest.raises(SystemExit, match="columns"):
         plots.model_half_response_plot(tmp_path / "broken.png", table)
+
+
+def test_thd_comparison_reads_the_amplitude_runs_and_flags_where_they_part():
+    measured = model.transistor_thd(Path(__file__).parent / "cases/thd_run")
+    assert measured == {150: -101.0, 250: -98.8, 350: -86.5}
+    assert model.transistor_thd(Path(__file__).parent / "cases/thd_run", "ss_cold") == {350: -70.0}
+
+    rows, complete = model.thd_rows({150: -107.0, 250: -106.0, 350: -82.0}, measured)
+    assert complete
+    # 6 dB apart below -90 dBc is not flagged, 4.5 dB apart above it is, in either order
+    assert rows == ["150,-107.00,-101.00,-6.00,no", "250,-106.00,-98.80,-7.20,no", "350,-82.00,-86.50,+4.50,yes"]
+    rows, _ = model.thd_rows({150: -101.0, 250: -98.8, 350: -91.0}, measured)
+    assert rows[2] == "350,-91.00,-86.50,-4.50,yes"
+    rows, _ = model.thd_rows({150: -101.0, 250: -98.8, 350: -88.0}, measured)
+    assert rows[2] == "350,-88.00,-86.50,-1.50,no"
+
+    rows, complete = model.thd_rows({150: -107.0, 350: -82.0}, measured)
+    assert not complete and rows[1] == "250,missing,-98.80,missing,missing"
+    _, complete = model.thd_rows({150: -107.0, 250: -106.0, 350: -82.0}, {})
+    assert not complete
+
+
+def test_thd_comparison_plot(tmp_path):
+    table = tmp_path / "model_thd_compare.csv"
+    table.write_text("amplitude_mv,model_thd_dbc,transistor_thd_dbc,model_minus_transistors_db,parted\n"
+                     "150,-107.00,-101.00,-6.00,no\n350,-88.00,-86.50,-1.50,no\n")
+    plots.thd_compare_plot(tmp_path / "thd.png", table)
+    assert (tmp_path / "thd.png").stat().st_size > 5000
+    table.write_text("amplitude_mv,model_thd_dbc,transistor_thd_dbc\n150,missing,-101.00\n")
+    with pytest.raises(SystemExit, match="no finished run"):
+        plots.thd_compare_plot(tmp_path / "empty.png", table)
