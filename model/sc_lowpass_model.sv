@@ -152,10 +152,10 @@ module sc_lowpass_model (
 
   // integral of 1/A over the first x volts of table segment i, where 1/A is exponential in the output
   function automatic real segment_error(int k, int i, real x);
-    real rate;
-    rate = $ln(inverse_gain[k][i+1] / inverse_gain[k][i]) / GAIN_STEP_V;
-    if (rate * rate * x * x < 1e-18) return inverse_gain[k][i] * x;
-    return inverse_gain[k][i] * ($exp(rate * x) - 1.0) / rate;
+    real growth;
+    growth = $ln(inverse_gain[k][i+1] / inverse_gain[k][i]) / GAIN_STEP_V;
+    if (growth * growth * x * x < 1e-18) return inverse_gain[k][i] * x;
+    return inverse_gain[k][i] * ($exp(growth * x) - 1.0) / growth;
   endfunction
 
   function automatic real error_from_first(int k, real output_v);
