@@ -5,6 +5,7 @@
 module sc_lowpass_model (
   input  logic       clk,
   input  logic       en,
+  input  logic       half,
   input  logic [3:0] trim,
   input  real        vin,
   output real        vout
@@ -30,8 +31,10 @@ module sc_lowpass_model (
   real c[1:7];
   real cp1, cp2;
   real inverse_gain[1:2][0:GAIN_POINTS-1];
-  real ugf[1:2][1:2];
-  real slew_rise[1:2], slew_fall[1:2];
+  real input_error_knot[1:2][0:GAIN_POINTS-1];
+  // index 0 at the full rate, 1 at the half rate
+  real ugf[0:1][1:2][1:2];
+  real slew_rise[0:1][1:2], slew_fall[0:1][1:2];
 
   // state, in volts and coulombs against agnd
   int phase = 0;
@@ -39,6 +42,8 @@ module sc_lowpass_model (
   real q1, q2, q7;
   real vin_last, time_last;
   bit trim_unknown = 0;
+  bit half_unknown = 0;
+  int rate = 0;
   bit loaded = 0;
   int quiet = 0;
   int edges = 0;
@@ -96,7 +101,7 @@ module sc_lowpass_model (
   endfunction
 
   task automatic read_parameters;
-    string path;
+    string path, rate_name;
     real unit;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "sc_lowpass_model: no +params=FILE given");
     read_file(path);
@@ -112,13 +117,23 @@ module sc_lowpass_model (
       for (int i = 0; i < GAIN_POINTS; i++)
         inverse_gain[k][i] = $pow(10.0, -value_of($sformatf("ota%0d_gain_db_%0dmv", k,
                                  $rtoi(1000.0 * (GAIN_FIRST_V + i * GAIN_STEP_V) + 0.5))) / 20.0);
-      for (int p = 1; p <= 2; p++) ugf[k][p] = positive($sformatf("ota%0d_ugf_phase%0d_hz", k, p));
-      slew_rise[k] = positive($sformatf("ota%0d_slew_rise_v_per_us", k));
-      slew_fall[k] = positive($sformatf("ota%0d_slew_fall_v_per_us", k));
+      for (int r = 0; r <= 1; r++) begin
+        rate_name = r ? "half_" : "";
+        for (int p = 1; p <= 2; p++)
+          ugf[r][k][p] = positive({$sformatf("ota%0d_ugf_", k), rate_name, $sformatf("phase%0d_hz", p)});
+        slew_rise[r][k] = positive({$sformatf("ota%0d_slew_", k), rate_name, "rise_v_per_us"});
+        slew_fall[r][k] = positive({$sformatf("ota%0d_slew_", k), rate_name, "fall_v_per_us"});
+      end
     end
 
     for (int i = 0; i < file_count; i++)
       if (!file_used[i]) $fatal(1, "sc_lowpass_model: %s holds the unknown name %s", path, file_names[i]);
+
+    for (int k = 1; k <= 2; k++) begin
+      input_error_knot[k][0] = 0.0;
+      for (int i = 0; i < GAIN_POINTS - 1; i++)
+        input_error_knot[k][i+1] = input_error_knot[k][i] + segment_error(k, i, GAIN_STEP_V);
+    end
   endtask
 
   // 1/A of an OTA at its output voltage, interpolated in dB and held beyond the table
@@ -133,6 +148,32 @@ module sc_lowpass_model (
     low = $ln(inverse_gain[k][i]);
     high = $ln(inverse_gain[k][i+1]);
     return $exp(low + fraction * (high - low));
+  endfunction
+
+  // integral of 1/A over the first x volts of table segment i, where 1/A is exponential in the output
+  function automatic real segment_error(int k, int i, real x);
+    real growth;
+    growth = $ln(inverse_gain[k][i+1] / inverse_gain[k][i]) / GAIN_STEP_V;
+    if (growth * growth * x * x < 1e-18) return inverse_gain[k][i] * x;
+    return inverse_gain[k][i] * ($exp(growth * x) - 1.0) / growth;
+  endfunction
+
+  function automatic real error_from_first(int k, real output_v);
+    real position;
+    int i;
+    position = (output_v - GAIN_FIRST_V) / GAIN_STEP_V;
+    if (position <= 0.0) return (output_v - GAIN_FIRST_V) * inverse_gain[k][0];
+    if (position >= GAIN_POINTS - 1)
+      return input_error_knot[k][GAIN_POINTS-1]
+             + (output_v - GAIN_FIRST_V - (GAIN_POINTS - 1) * GAIN_STEP_V) * inverse_gain[k][GAIN_POINTS-1];
+    i = $rtoi(position);
+    return input_error_knot[k][i] + segment_error(k, i, output_v - GAIN_FIRST_V - i * GAIN_STEP_V);
+  endfunction
+
+  // The table holds the small-signal gain at each output voltage, so the input that holds the output at u
+  // is the integral of 1/A from agnd to u, not u / A(u), which overstates it wherever the gain falls.
+  function automatic real input_error(int k, real u_v);
+    return error_from_first(k, agnd + u_v) - error_from_first(k, agnd);
   endfunction
 
   // virtual ground of OTA k as feedback * u[k] + offset, from the charge of its island in this phase
@@ -151,16 +192,19 @@ module sc_lowpass_model (
     return feedback(k) * u[k] + offset(k, input_v);
   endfunction
 
-  // single-pole OTA, du/dt = -wu (vg + u / A), over h ns with vin linear between the ends of the step
+  // single-pole OTA, du/dt = -wu (vg + e(u)), over h ns with vin linear between the ends of the step and
+  // e(u) linear about the present output
   task automatic settle(int k, real h, real input_start, real input_end, real scale);
-    real loop, tau, target_start, target_end, slope, next, limit;
-    loop = feedback(k) + inverse_gain_at(k, agnd + u[k]);
-    tau = 1e9 / (2.0 * PI * ugf[k][phase] * scale * loop);
-    target_start = -offset(k, input_start) / loop;
-    target_end = -offset(k, input_end) / loop;
+    real inverse, loop, held, tau, target_start, target_end, slope, next, limit;
+    inverse = inverse_gain_at(k, agnd + u[k]);
+    loop = feedback(k) + inverse;
+    held = input_error(k, u[k]) - inverse * u[k];
+    tau = 1e9 / (2.0 * PI * ugf[rate][k][phase] * scale * loop);
+    target_start = -(offset(k, input_start) + held) / loop;
+    target_end = -(offset(k, input_end) + held) / loop;
     slope = (target_end - target_start) / h;
     next = target_end - slope * tau + (u[k] - target_start + slope * tau) * $exp(-h / tau);
-    limit = (next > u[k] ? slew_rise[k] : slew_fall[k]) * scale * 1e-3 * h;
+    limit = (next > u[k] ? slew_rise[rate][k] : slew_fall[rate][k]) * scale * 1e-3 * h;
     if (next - u[k] > limit) next = u[k] + limit;
     if (u[k] - next > limit) next = u[k] - limit;
     u[k] = next;
@@ -174,8 +218,12 @@ module sc_lowpass_model (
       if ($isunknown(trim)) begin
         if (!trim_unknown) $error("sc_lowpass_model: trim is %b while enabled, the OTAs hold", trim);
         trim_unknown = 1;
+      end else if (rate < 0) begin
+        if (!half_unknown) $error("sc_lowpass_model: half is %b while enabled, the OTAs hold", half);
+        half_unknown = 1;
       end else begin
         trim_unknown = 0;
+        half_unknown = 0;
         scale = (27.0 + trim) / 35.0;
         settle(1, now - time_last, vin_last, input_v, scale);
         settle(2, now - time_last, vin_last, input_v, scale);
@@ -204,9 +252,11 @@ module sc_lowpass_model (
     q2 = c[2] * (vg2 - u[2]) + cp2 * vg2 + q7;
   endtask
 
+  // the rate of the OTAs changes after the interval up to this edge has been settled at the old one
   task automatic update;
     int next;
     advance();
+    rate = half === 1'b1 ? 1 : half === 1'b0 ? 0 : -1;
     if (en !== 1'b1) next = 0;
     else if (clk === 1'b1) next = 1;
     else if (clk === 1'b0) next = 2;
@@ -242,7 +292,7 @@ module sc_lowpass_model (
     loaded = 1;
     update();
     forever begin
-      @(clk or en);
+      @(clk or en or half);
       update();
     end
   end
