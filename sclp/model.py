@@ -176,14 +176,7 @@ def logged_points(run, bench, figure):
 
 def half_rate_points(run):
     """The 500 Hz gain of each corner's half_rate_gain run, and the attenuation of its half_rate_stop runs."""
-    gains = {corner: error + ideal_db(500.0, True)
-             for corner, error in logged_points(run, "half_rate_gain", "gain_err_db").items()}
-    stops = {}
-    for name, value in logged_points(run, "half_rate_stop", "atten_db").items():
-        if "_fin_" in name:
-            corner, frequency = name.rsplit("_fin_", 1)
-            stops.setdefault(corner, []).append((float(frequency), value))
-    return gains, stops
+    return post.gain_points(run, "half_rate_gain"), post.stop_points(run, "half_rate_stop")
 
 
 def comparison(gains, stops, run, corner="tt", name=None, half=False):

@@ -25,19 +25,23 @@ def finish(figure, axis, out, xlabel, ylabel, title, legend_loc="best"):
     figure.savefig(out)
 
 
-def response_plot(out, run):
-    frequency = np.linspace(100, 19e3, 800)
-    gain = capacitors.gain_db(frequency)
-    reference = float(capacitors.gain_db(1e3))
+def response_plot(out, run, bench="filter_stop"):
+    """The counts' ideal response at the bench's clock with the stopband points of the run, each hung from the
+    ideal passband gain, because the stopband benches give attenuation against the passband tone."""
+    clock_hz, pass_hz = post.BENCHES[bench]
+    frequency = np.linspace(pass_hz / 10, 0.475 * clock_hz, 800)
+    gain = capacitors.gain_db(frequency, clock_hz=clock_hz)
+    reference = float(capacitors.gain_db(pass_hz, clock_hz=clock_hz))
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axis.plot(frequency / 1e3, gain, label="ideal sampled response of the counts")
-    for corner, points in sorted(post.stop_points(run).items()):
+    axis.plot(frequency / 1e3, gain, label=f"ideal sampled response of the counts, {clock_hz / 1e3:g} kHz clock")
+    for corner, points in sorted(post.stop_points(run, bench).items()):
         points.sort()
         axis.plot([f / 1e3 for f, _ in points], [reference - a for _, a in points], "o",
                   label=f"transistors, {corner}, sc_core extracted")
-    axis.axhline(reference - 28, color="grey", linestyle=":", label="28 dB below the 1 kHz gain")
+    axis.axhline(reference - 28, color="grey", linestyle=":", label=f"28 dB below the {pass_hz:g} Hz gain")
     axis.set_ylim(-70, 5)
-    finish(figure, axis, out, "frequency (kHz)", "gain (dB)", "signoff run signoff/sc_lowpass.toml", "lower left")
+    finish(figure, axis, out, "frequency (kHz)", "gain (dB)", f"{bench}, signoff run signoff/sc_lowpass.toml",
+           "lower left")
 
 
 def samples_plot(out, data):
@@ -129,6 +133,7 @@ def main():
     if not run.is_dir():
         raise SystemExit(f"{run} is missing: the response and samples plots need a finished signoff run")
     response_plot(out / "response.png", run)
+    response_plot(out / "response_half.png", run, "half_rate_stop")
     samples_plot(out / "samples_1k.png", run / "filter_1k/tt/filter_1k.dat")
 
 

@@ -98,11 +98,11 @@ def logged_figure(log, name):
     return None
 
 
-def stop_points(run):
-    """Attenuation at each corner and stopband frequency, from the post logs of the filter_stop runs that
+def stop_points(run, bench="filter_stop"):
+    """Attenuation at each corner and stopband frequency, from the post logs of a stopband bench's runs that
     finished in a signoff run folder."""
     points = {}
-    for log in sorted(Path(run, "filter_stop").glob("*_fin_*/post.log")):
+    for log in sorted(Path(run, bench).glob("*_fin_*/post.log")):
         corner, frequency = log.parent.name.rsplit("_fin_", 1)
         value = logged_figure(log, "atten_db")
         if value is not None:
@@ -110,13 +110,16 @@ def stop_points(run):
     return points
 
 
-def gain_points(run):
-    """The 1 kHz gain of each corner's filter_1k run in a signoff run folder, from its gain error."""
+def gain_points(run, bench="filter_1k"):
+    """The passband gain of each corner's run of a gain bench in a signoff run folder, from its gain error against
+    the ideal at the bench's own clock."""
+    clock_hz, pass_hz = BENCHES[bench]
+    ideal = float(capacitors.gain_db(pass_hz, clock_hz=clock_hz))
     points = {}
-    for log in sorted(Path(run, "filter_1k").glob("*/post.log")):
+    for log in sorted(Path(run, bench).glob("*/post.log")):
         value = logged_figure(log, "gain_err_db")
         if value is not None:
-            points[log.parent.name] = value + float(capacitors.gain_db(1e3))
+            points[log.parent.name] = value + ideal
     return points
 
 
