@@ -121,10 +121,10 @@ model-thd: deps $(MODEL_PARAMS)
 # by CI
 THD_RUN := build/thd_compare
 
-$(THD_RUN)/spec/table.md:
+$(THD_RUN)/spec/table.md: | deps
 	signoff sim $(CONFIG) filter_1k --corner tt --samples 0 --at amplitude=0.15,0.25,0.35 -j 2 --out $(THD_RUN)
 
-model-thd-compare: $(MODEL_PARAMS) $(THD_RUN)/spec/table.md
+model-thd-compare: deps $(MODEL_PARAMS) $(THD_RUN)/spec/table.md
 	$(PYTHON) -m sclp.model thd-compare --params $(MODEL_PARAMS) --run $(THD_RUN)/spec
 
 clean:

@@ -89,10 +89,13 @@ Pins
      - 0.45 V from the chip's reference buffer, up to 1 kOhm source impedance
    * - clk
      - input
-     - 40 kHz, 50 % duty, phase 1 while high
+     - from sc_ctrl's filter_clk; 40 kHz, or 20 kHz with half high, 50 % duty, phase 1 while high
    * - en
      - input
      - from sc_ctrl; low powers the reference down and holds phase 2
+   * - half
+     - input
+     - from sc_ctrl; high halves the current of each OTA for the 20 kHz clock
    * - trim0 to trim3
      - input
      - from sc_ctrl, static trim code with trim3 as the MSB, 1000 after reset
@@ -132,8 +135,8 @@ connects before that plate has opened and reads about 9 mV low. The macro's benc
 Control logic
 -------------
 
-sc_ctrl (rtl/sc_ctrl.sv, synthesisable SystemVerilog) runs on the macro's clk and drives its en and trim pins
-from a host that runs on another clock.
+sc_ctrl (rtl/sc_ctrl.sv, synthesisable SystemVerilog) runs on the chip's 40 kHz clock at either rate. It makes
+the macro's clock and drives its en, half and trim pins from a host that runs on another clock.
 
 .. list-table::
    :header-rows: 1
@@ -143,28 +146,38 @@ from a host that runs on another clock.
      - Description
    * - clk
      - input
-     - the macro's 40 kHz clock
+     - the chip's 40 kHz clock
    * - rst_n
      - input
      - reset, active low; asserted at once, released on clk through two stages
    * - en_req
      - input
      - enable request from the host's clock domain
+   * - half_req
+     - input
+     - rate request from the host's clock domain, high for 20 kHz
    * - trim_we
      - input
      - trim write strobe from the host's clock domain
    * - trim_d[3:0]
      - input
      - code to write, trim_d[3] is the MSB
+   * - filter_clk
+     - output
+     - to the macro's clk; clk with half low, clk divided by two with half high
    * - en
      - output
      - to the macro's en; follows en_req on the third rising clk edge
+   * - half
+     - output
+     - to the macro's half; follows half_req at the first period boundary after its two-stage synchroniser
    * - trim[3:0]
      - output
      - to trim3 to trim0; 1000 after reset, changed only by a write
    * - ready
      - output
-     - high from 64 clk cycles (1.6 ms) after en rises until en falls
+     - high from 64 periods of filter_clk (1.6 ms, or 3.2 ms at the half rate) after en rises or the rate
+       switches, until en falls or the rate switches
 
 Write rule. A write starts at the rising edge of trim_we, which passes a two-stage synchroniser. trim_d is
 sampled on the clk edge at which the synchronised strobe rises and loaded into the trim register on the next
@@ -172,10 +185,20 @@ edge. The host must hold trim_we and trim_d for at least three clk periods (75 u
 while trim_d is held it stores either the new code or none, never another value. The register keeps its code
 while en is low, and returns to 1000 on every reset, so the host writes the trimmed code after each reset.
 
-Ready. ready rises 64 clk cycles (1.6 ms) after en. The filter benches take their figures from 0.75 ms after a
-start with both integrators at agnd, and ctrl_bench fits the model's output from the cycle on which ready rises
-(within 0.1 dB of the counts' gain at 1 kHz). While en is low the reference is off, the clock generator holds
-phase 2, and the model's vout sits at agnd.
+Rate. filter_clk is the exclusive OR of a flip-flop that toggles on every rising clk edge and one that copies
+it on every falling edge at the full rate and holds at the half rate. Only one input of the gate moves at an
+edge, so the macro's clock cannot glitch, and each of its phases lasts half a period of its rate. half_req
+passes a two-stage synchroniser, and the rate switches on the next rising clk edge at which filter_clk starts a
+period. half, the new clock and the fall of ready move on that edge, so the macro never sees a runt phase and the
+converter takes no sample of the transient as valid. The trim write rule is the same at either rate, because the
+logic never changes its own clock. sc_ctrl is placed beside the macro by the chip's flow, and filter_clk is
+timed there as a clock generated from clk.
+
+Ready. ready rises 64 periods of filter_clk after en rises or the rate switches (1.6 ms at 40 kHz, 3.2 ms at
+20 kHz). The filter benches take their figures from 35 clock periods after a start with both integrators at
+agnd, and ctrl_bench fits the model's output from the period on which ready rises (within 0.1 dB of the counts'
+gain at 1 kHz at the clock of the fit). While en is low the reference is off, the clock generator holds phase 2,
+and the model's vout sits at agnd.
 
 Electrical characteristics
 --------------------------
