@@ -208,7 +208,8 @@ signoff/sc_lowpass.toml``, SIGNOFF PASS). "Extracted array" means sc_core extrac
 (capacitances) with bias_ref, the OTAs and clkgen as schematics with estimated wire loads. Least and greatest
 are taken over the corners and samples of the row. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The gain rows are taken against the counts'
-response (-0.851 dB at 1 kHz), and the filter benches run at the reset code 1000.
+response at the clock of the run (-0.851 dB at 1 kHz with a 40 kHz clock, and the same at 500 Hz with a 20 kHz
+clock), and the filter benches run at the reset code 1000.
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +236,8 @@ response (-0.851 dB at 1 kHz), and the filter benches run at the reset code 1000
    * - 1 kHz gain minus the counts' response, mismatch (gain_1k_mismatch)
      - 8 fixed-seed samples, tt
      - -0.3 to 0.3 dB
-     - +0.0018
-     - +0.0063
+     - +0.0012
+     - +0.0105
      - filter_1k, extracted array
    * - attenuation against the 1 kHz gain (atten)
      - 12, 14, 16 and 19 kHz, 100 mV peak each, every corner
@@ -271,8 +272,8 @@ response (-0.851 dB at 1 kHz), and the filter benches run at the reset code 1000
    * - THD (thd)
      - 1 kHz, 250 mV peak, tt
      - at most -55 dBc
-     - -98.5
-     - -98.5
+     - -99.3
+     - -99.3
      - filter_1k, extracted array
    * - output noise, 0 to 4 kHz (noise, estimate)
      - ss, 1.08 V, 85 C
@@ -292,6 +293,36 @@ response (-0.851 dB at 1 kHz), and the filter benches run at the reset code 1000
      - 75.6
      - 92.2
      - ota_loop, extracted array
+   * - 500 Hz gain minus the counts' response at 20 kHz (gain_half_rate)
+     - 20 kHz clock, half high, 250 mV peak, every corner
+     - -0.3 to 0.3 dB
+     - +0.0035
+     - +0.0123
+     - half_rate_gain, extracted array
+   * - attenuation against the 500 Hz gain (atten_half_rate)
+     - 20 kHz clock, half high, 6, 7, 8 and 9.5 kHz, 100 mV peak each, every corner
+     - at least 28 dB
+     - 30.23
+     - 54.07
+     - half_rate_stop, extracted array
+   * - THD at the half rate (thd_half_rate)
+     - 20 kHz clock, half high, 500 Hz, 250 mV peak, tt
+     - at most -55 dBc
+     - -97.7
+     - -97.7
+     - half_rate_gain, extracted array
+   * - phase margin of OTA1, half high (pm_int1_half_rate)
+     - real load, both phases, every corner
+     - at least 55 deg
+     - 75.5
+     - 85.5
+     - half_rate_loop, extracted array
+   * - phase margin of OTA2, half high (pm_int2_half_rate)
+     - real load, both phases, every corner
+     - at least 55 deg
+     - 72.0
+     - 82.8
+     - half_rate_loop, extracted array
    * - I_REF after start-up (startup)
      - vdd or en ramp of 1 us or 1 ms, every corner
      - at least 0.5 uA
@@ -301,8 +332,8 @@ response (-0.851 dB at 1 kHz), and the filter benches run at the reset code 1000
    * - model's 1 kHz gain minus the transistors' (model_gain)
      - 250 mV peak, every corner
      - -0.2 to 0.2 dB
-     - -0.0189
-     - -0.0083
+     - -0.0187
+     - -0.0082
      - model, its parameters and filter_1k on the extracted array
    * - failed checks of ctrl_bench (ctrl_bench)
      -
@@ -319,14 +350,14 @@ response (-0.851 dB at 1 kHz), and the filter benches run at the reset code 1000
    * - setup slack (ctrl_setup)
      - slow and fast libraries, 5 % derate
      - at least 0 ns
-     - 4.638
-     - 4.854
+     - 4.642
+     - 4.855
      - ctrl_flow, routed logic
    * - hold slack (ctrl_hold)
      - slow and fast libraries, 5 % derate
      - at least 0 ns
-     - 0.1005
-     - 0.305
+     - 0.1039
+     - 0.3139
      - ctrl_flow, routed logic
    * - routing violations (ctrl_route)
      -
@@ -336,7 +367,7 @@ response (-0.851 dB at 1 kHz), and the filter benches run at the reset code 1000
      - ctrl_flow, routed logic
 
 ctrl_setup and ctrl_hold come from one run of the flow, which prints the worse corner of each; the slow and fast
-figures (4.638 and 4.854 ns of setup slack, 0.305 and 0.1005 ns of hold slack) are from ``make ctrl`` on the same
+figures (4.642 and 4.855 ns of setup slack, 0.3139 and 0.1039 ns of hold slack) are from ``make ctrl`` on the same
 logic. The noise row is an estimate, because ngspice has no periodic noise analysis: the kT/C noise of each
 switched capacitor through its noise gain (41.1 uV) and each OTA's noise from .noise in the held phases, folded
 on its own crossover (OTA1 75.9 uV, OTA2 61.0 uV).
@@ -371,6 +402,105 @@ Attenuation of each run (dB), filter_stop on the extracted array:
    :width: 80 %
 
    The counts' ideal sampled response with the stopband points of filter_stop at every corner (extracted array).
+
+Second clock rate
+-----------------
+
+With half high and a 20 kHz clock, the charge equations, the capacitors and the switches stay as they are, so
+H(z) is unchanged and every frequency of the response moves down by one half. The passband reference moves to
+500 Hz, the notch to 6.95 kHz and the stopband test points to 6, 7, 8 and 9.5 kHz. Each OTA's bias diode takes
+two more 4 um by 4 um units, switched in at their sources, so every branch of the OTA carries half its current.
+The phases last 25 us instead of 12.5 us, and an OTA with half the unity-gain frequency and half the slew rate
+settles through the same number of time constants as at the full rate. The trim is made at the full rate, and at
+the half rate each OTA's current is the trimmed one divided by the fixed device ratio, so the trim procedure does
+not change. sc_ctrl switches the rate (Control logic).
+
+The limited rows of the half rate are in the table of electrical characteristics. Attenuation of each run (dB),
+half_rate_stop on the extracted array, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 6 kHz
+     - 7 kHz
+     - 8 kHz
+     - 9.5 kHz
+   * - tt
+     - 30.52
+     - 54.07
+     - 34.32
+     - 30.30
+   * - ss_cold
+     - 30.50
+     - 54.04
+     - 34.34
+     - 30.30
+   * - ff_hot
+     - 30.62
+     - 53.40
+     - 34.20
+     - 30.23
+
+.. figure:: response_half.png
+   :width: 80 %
+
+   The counts' ideal sampled response at a 20 kHz clock with the stopband points of half_rate_stop at every
+   corner (extracted array).
+
+Figures that no limit judges, each from ``signoff sim`` of its bench on this machine on 2026-12-24, with sc_core
+extracted and bias_ref, the OTAs and clkgen as schematics:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 26 14 28
+
+   * - Quantity
+     - Conditions
+     - Value
+     - Bench
+   * - supply current at the half rate
+     - tt, 1.2 V, 27 C, half high, code 8 picked by the trim program at the full rate
+     - 6.73 uA (budget 7 uA; 9.93 uA at the full rate)
+     - half_rate_supply (``make half-rate-supply``)
+   * - share of I_REF in the two original diode units of OTA1
+     - as above
+     - 0.502
+     - half_rate_supply
+   * - output noise, 0 to 2 kHz (estimate)
+     - ss, 1.08 V, 85 C, 20 kHz clock, half high
+     - 105.1 uV (OTA1 75.4, OTA2 60.6, kT/C 41.0)
+     - half_rate_noise (``make half-rate-noise``)
+
+The noise estimate hardly moves with the rate. The kT/C noise folds into a band that halves with the clock, as
+the signal band does. Each OTA's white noise density doubles with half its transconductance while its crossover,
+and with it the folded bandwidth, halves.
+
+Power-down
+----------
+
+With en low the reference is off, the clock generator holds phase 2, both bias pins are pulled to vdd, and the
+trim steering switches are turned off. The supply current with en low and the clock running, from ``make
+power-down`` (bench power_down, the mean over the last 16 periods of a 1 ms run, at the reset code, sc_core
+extracted, the other blocks as schematics), on 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+   * - supply current with en low (nA)
+     - 5.4
+     - 0.71
+     - 147.9
+
+At ff_hot the current is above 100 nA. About 72 nA of it is the off leakage of clkgen's short output drivers
+(7.5 nA in each 2 um PMOS of p1 and p2b), and about 62 nA is in bias_ref, where the output and dump cascodes
+(xmc1, xmc2, xmk1 and xmk2, 5 um by 2 um with their gates at 0 V) leak 9.5 to 13.8 nA each and the enable
+inverter's PMOS carries the gate current of the devices that hold the reference off. The power-down current is
+given here and judged by no limit of the specification.
 
 Reference and trim
 ------------------
@@ -456,13 +586,17 @@ model/sc_lowpass_model.sv is a real-number SystemVerilog model of the macro for 
 (``iverilog -g2012``). It follows the charge of each virtual-ground island from phase to phase, with each OTA's
 DC gain as a function of its output voltage, its settling in each phase from its unity-gain frequency and that
 phase's feedback factor, its slew rate, and each capacitor's ratio error and the islands' parasitic
-capacitance. Its ports are clk, en and trim[3:0] as logic and vin and vout as real. The parameter file is read
+capacitance. Within a phase each OTA drives its virtual ground towards minus the integral of 1/A from agnd to its
+output, the input that holds that output, with A the OTA's small-signal gain at each output voltage. Its ports
+are clk, en, half and trim[3:0] as logic and vin and vout as real. With half high it takes each OTA's half-rate
+unity-gain frequencies and slew rates, which have parameters of their own. The parameter file is read
 from ``+params=FILE``, and a missing file, a missing, unknown or repeated name, or a value that is not a finite
 number stops the simulation. model/nominal.params holds ideal capacitors and nominal OTA figures. The model bench
 writes a file at each corner from runs of the blocks on the extracted array.
 
-The model's 1 kHz gain minus the transistors' is -0.0128 dB at tt, -0.0083 dB at ss_cold and -0.0189 dB at ff_hot
-(model_gain, the same run as the table above). At tt its response from 100 Hz to 19 kHz (``make model-response``,
+The model's 1 kHz gain minus the transistors' is -0.0128 dB at tt, -0.0082 dB at ss_cold and -0.0187 dB at ff_hot
+(model_gain, the same run as the table above). The model bench measures the half-rate figures on the same
+netlist with half high; each crossover and slew rate comes out at 0.50 to 0.53 of its full-rate value. At tt its response from 100 Hz to 19 kHz (``make model-response``,
 single tones of 100 mV peak) compares with the transistors' figures of that run as follows:
 
 .. list-table::
@@ -493,16 +627,52 @@ single tones of 100 mV peak) compares with the transistors' figures of that run 
      - 30.30
      - +0.14
 
+At the half rate, with the same parameters and the half_rate_gain and half_rate_stop runs at tt of the same
+run (``make model-response``, doc/model_response_half.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Model minus transistors
+   * - 500 Hz gain, 250 mV peak (dB)
+     - -0.857
+     - -0.844
+     - -0.013
+   * - attenuation at 6 kHz (dB)
+     - 30.30
+     - 30.52
+     - -0.23
+   * - attenuation at 7 kHz (dB)
+     - 53.83
+     - 54.07
+     - -0.23
+   * - attenuation at 8 kHz (dB)
+     - 34.58
+     - 34.32
+     - +0.26
+   * - attenuation at 9.5 kHz (dB)
+     - 30.44
+     - 30.30
+     - +0.14
+
 The model has no charge injection of the switches, no couplings of the array beyond C1 to C7 and no converter
-load, so its stopband figures are an estimate, and the depth of the notch at 14 kHz differs most.
+load, so its stopband figures are an estimate, and the depth of the notch differs most.
 
 .. figure:: model_response.png
    :width: 80 %
 
-   Response of the model with the tt parameters of the model bench, against the counts' ideal response and the
-   transistors' points at tt (make model-response).
+   Response of the model with the tt parameters of the model bench at a 40 kHz clock, against the counts' ideal
+   response and the transistors' points at tt (make model-response).
 
-THD at 1 kHz against the input amplitude, model with the tt parameters (``make model-thd``):
+.. figure:: model_response_half.png
+   :width: 80 %
+
+   The same at a 20 kHz clock with half high, against half_rate_gain and half_rate_stop at tt.
+
+THD at 1 kHz against the input amplitude, model with the tt parameters of the same run (``make model-thd``):
 
 .. list-table::
    :header-rows: 1
@@ -517,23 +687,55 @@ THD at 1 kHz against the input amplitude, model with the tt parameters (``make m
      - 350
      - 400
    * - THD (dBc)
-     - -108.3
-     - -107.6
-     - -106.6
-     - -104.6
-     - -94.1
-     - -81.0
-     - -67.5
-     - -56.8
+     - -123.3
+     - -122.0
+     - -120.0
+     - -117.4
+     - -112.0
+     - -100.9
+     - -88.4
+     - -76.3
 
-The transistors give -98.5 dBc at 250 mV peak (thd). Above 250 mV the outputs swing below 0.25 V, where the OTAs'
-DC gain falls (87 dB at 0.25 V and 53 dB at 0.1 V in the tt parameters), and the distortion rises by 11 to 14 dB
-every 50 mV.
+``make model-thd-compare`` sets the model against transistor filter_1k runs at tt at three amplitudes
+(``signoff sim signoff/sc_lowpass.toml filter_1k --corner tt --samples 0 --at amplitude=0.15,0.25,0.35``, sc_core
+extracted, the other blocks as schematics, on 2026-12-24), doc/model_thd_compare.csv:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (mV peak)
+     - Model (dBc)
+     - Transistors (dBc)
+     - Model minus transistors (dB)
+   * - 150
+     - -120.0
+     - -101.2
+     - -18.8
+   * - 250
+     - -112.0
+     - -99.3
+     - -12.8
+   * - 350
+     - -88.4
+     - -86.8
+     - -1.6
+
+Above -90 dBc the two agree within 1.6 dB. There the outputs swing below 0.25 V, where the OTAs' DC gain falls
+(87 dB at 0.25 V and 53 dB at 0.1 V in the tt parameters), and the model's distortion follows the gain table.
+Below -90 dBc the transistors keep a floor near -100 dBc that the model lacks. The model carries none of the
+switches' signal-dependent charge and conductance, a likely source of that floor, which was not traced further. An earlier model held each output where the virtual
+ground equals -u/A(u), which applies the gain at the end of a swing to the whole swing, and gave -67.5 dBc at
+350 mV (design notes, Distortion above 300 mV).
 
 .. figure:: model_thd.png
    :width: 80 %
 
    THD of the model at 1 kHz against amplitude, with the transistors' point at 250 mV (make model-thd).
+
+.. figure:: model_thd_compare.png
+   :width: 60 %
+
+   THD of the model and of the transistors at 150, 250 and 350 mV peak, tt (make model-thd-compare).
 
 Area
 ----

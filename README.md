@@ -59,42 +59,55 @@ The converter must sample vout only while p2 is high, because C7's top plate ope
 Results
 -------
 
-The table comes from the run of `.ci/run` on a clean clone with an empty HOME on this machine on 2026-12-24:
-`signoff run signoff/sc_lowpass.toml` with sc_core extracted from its drawn layout (capacitances,
-`parasitics = "c"`), the other blocks as schematics, and the logic rows from Icarus and OpenROAD. Its verdict
-was SIGNOFF PASS. The trim rows use the code that the trim program picked at each corner, and the filter
-benches run at the reset code 1000. signoff prints "on the schematic" for every transistor row, although
-sc_core runs extracted in each of them.
+The table comes from the run of `.ci/run` on a clean clone of commit 3bd1870 with an empty HOME and a minimal
+PATH (`env -i HOME=... PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk .ci/run`, so /usr/bin/python3 3.13
+made the virtual environment) on this machine on 2026-12-24: `signoff run signoff/sc_lowpass.toml` with sc_core
+extracted from its drawn layout (capacitances, `parasitics = "c"`), the other blocks as schematics, and the
+logic rows from Icarus and OpenROAD. Its verdict was SIGNOFF PASS. The trim rows use the code that the trim
+program picked at each corner, and the filter benches run at the reset code 1000. signoff prints "on the
+schematic" for every transistor row, although sc_core runs extracted in each of them.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | function_tt: 1 kHz gain minus ideal, tt | within 0.3 dB | +0.0074 dB | met |
 | gain_1k: the same, every corner | within 0.3 dB | +0.0035 (ss_cold) to +0.0126 dB (ff_hot) | met |
-| gain_1k_mismatch: 8 fixed-seed samples, tt | within 0.3 dB | +0.0018 to +0.0063 dB | met |
+| gain_1k_mismatch: 8 fixed-seed samples, tt | within 0.3 dB | +0.0012 to +0.0105 dB | met |
 | atten: 12, 14, 16, 19 kHz, every corner | at least 28 dB | 30.23 dB least (ff_hot, 19 kHz), all 12 runs finished | met |
 | atten_stretch | at least 30 dB | 30.23 dB least, same runs | stretch, met |
 | supply: tt, 1.2 V, 27 C, after trim | 1 to 20 uA | 9.93 uA (code 8) | met |
 | supply_stretch | at most 10 uA | 9.93 uA | stretch, met |
-| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.997 (tt, code 8), 0.986 (ss, code 12), 0.990 uA (ff, code 4); ratio_idd_iref 6.217, 6.212 and 6.189 | met |
-| thd: 1 kHz, 250 mV peak, tt | at most -55 dBc | -98.5 dBc | met |
+| ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.9967 (tt, code 8), 0.9862 (ss, code 12), 0.9897 uA (ff, code 4) | met |
+| thd: 1 kHz, 250 mV peak, tt | at most -55 dBc | -99.3 dBc | met |
 | noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 105.7 uV, each phase folded on its own crossover | met |
 | pm_int1: both phases, every corner | at least 55 deg | 82.2 to 91.9 deg | met |
 | pm_int2: both phases, every corner | at least 55 deg | 75.6 to 92.2 deg | met |
 | startup: vdd or en ramp, 1 us and 1 ms | at least 0.5 uA | 0.72 to 1.32 uA | met |
-| model_gain: the model's 1 kHz gain minus the transistors', every corner | within 0.2 dB | -0.0189 (ff_hot) to -0.0083 dB (ss_cold) | met |
+| gain_half_rate: 500 Hz gain minus ideal at 20 kHz, half high, every corner | within 0.3 dB | +0.0035 (ss_cold) to +0.0123 dB (ff_hot) | met |
+| atten_half_rate: 6, 7, 8, 9.5 kHz at 20 kHz, every corner | at least 28 dB | 30.23 dB least (ff_hot, 9.5 kHz), all 12 runs finished | met |
+| thd_half_rate: 500 Hz, 250 mV peak, 20 kHz, tt | at most -55 dBc | -97.7 dBc | met |
+| pm_int1_half_rate: half high, both phases, every corner | at least 55 deg | 75.5 to 85.5 deg | met |
+| pm_int2_half_rate: half high, both phases, every corner | at least 55 deg | 72.0 to 82.8 deg | met |
+| model_gain: the model's 1 kHz gain minus the transistors', every corner | within 0.2 dB | -0.0187 (ff_hot) to -0.0082 dB (ss_cold) | met |
 | ctrl_bench: failed checks | 0 | 0 | met |
 | ctrl_reset: outputs unknown after reset | 0 | 0 | met |
-| ctrl_setup: slow and fast, 5 % derate | at least 0 ns | 4.638 ns | met |
-| ctrl_hold: slow and fast, 5 % derate | at least 0 ns | 0.1005 ns | met |
+| ctrl_setup: slow and fast, 5 % derate | at least 0 ns | 4.642 ns | met |
+| ctrl_hold: slow and fast, 5 % derate | at least 0 ns | 0.1039 ns | met |
 | ctrl_route: routing violations | 0 | 0 | met |
 
 Attenuation of each run (dB), from the same run:
 
-| Corner | 12 kHz | 14 kHz | 16 kHz | 19 kHz |
-|---|---|---|---|---|
-| tt | 30.56 | 54.87 | 34.31 | 30.30 |
-| ss_cold | 30.55 | 55.39 | 34.32 | 30.31 |
-| ff_hot | 30.65 | 53.77 | 34.19 | 30.23 |
+| Corner | 12 kHz | 14 kHz | 16 kHz | 19 kHz | 6 kHz, half | 7 kHz, half | 8 kHz, half | 9.5 kHz, half |
+|---|---|---|---|---|---|---|---|---|
+| tt | 30.56 | 54.87 | 34.31 | 30.30 | 30.52 | 54.07 | 34.32 | 30.30 |
+| ss_cold | 30.55 | 55.39 | 34.32 | 30.31 | 30.50 | 54.04 | 34.34 | 30.30 |
+| ff_hot | 30.65 | 53.77 | 34.19 | 30.23 | 30.62 | 53.40 | 34.20 | 30.23 |
+
+Figures that no row judges, from `signoff sim` of their benches on this machine on 2026-12-24 (sc_core
+extracted, the other blocks as schematics): the supply current at the half rate is 6.73 uA at tt, 1.2 V and
+27 C at the trimmed code 8 (`make half-rate-supply`, against a budget of 7 uA), and the noise estimate at the
+half rate is 105.1 uV over 0 to 2 kHz at ss and 85 C (`make half-rate-noise`). With en low and the clock
+running the macro draws 5.4 nA at tt, 0.71 nA at ss_cold and 147.9 nA at ff_hot (`make power-down`); the
+datasheet, section Power-down, names the devices that leak at ff_hot.
 
 The three planted faults fail their rows, as they must: the Miller capacitor drawn at a tenth of its length fails
 pm_int2, the OTA's second-stage source drawn at a tenth of its width fails thd, and the settle counter declared
@@ -107,21 +120,25 @@ against at least -0.3 dB, with the 1 kHz gain moved by +0.003 to +0.006 dB. The 
 their OTAs with 274.6 to 280.8 fF (vg2, phase 1) and 177.6 to 183.9 fF (vg1, phase 2). Its planted layout slip
 (a dropped TopVia2) fails LVS. The verdict was SIGNOFF PASS.
 
-`doc/response.png` (the ideal response of the counts with the stopband points of the runs) and
-`doc/samples_1k.png` (vin and the converter's samples at tt) are drawn by `python3 -m sclp.plots` from the same
-run's folder, and `doc/sc_core_layout.png` from the GDS by `python3 -m layout.picture`.
+`doc/response.png` and `doc/response_half.png` (the ideal response of the counts at 40 and 20 kHz with the
+stopband points of the runs) and `doc/samples_1k.png` (vin and the converter's samples at tt) are drawn by
+`python3 -m sclp.plots` from the same run's folder, and `doc/sc_core_layout.png` from the GDS by
+`python3 -m layout.picture`.
 
 signoff/pending lists every figure not yet met and every part not yet built, and CI prints it. It is empty.
 
 Run times: each ngspice run is single-threaded. On the extracted array each filter_1k and filter_stop run took
-144 to 206 s of CPU (ngspice's transient analysis time) with the breakpoint windows after each clk edge
-counted, 146,000 to 164,000 Newton iterations a run. The same filter_1k run at tt took 182.5 s there, with eight
-runs sharing the machine, and 145.9 s alone (`signoff sim signoff/sc_lowpass.toml filter_1k --corner tt
---samples 0 -j 1`), both with exactly 148,012 iterations. The time of a run thus depends on the machine's load,
-and its work is given by the count.
-`.ci/run` took 15 minutes 58 seconds of wall time and 86 minutes of CPU on 8 cores, the three fault runs
-162 s of it. A second run of `.ci/run` on a clean clone after the plotting code was tidied, with the locked limits beside it so
-that signoff's lock check compared them (PASS), gave the same tables in 16 minutes 40 seconds.
+153 to 179 s of CPU (ngspice's transient analysis time) with the breakpoint windows after each clk edge
+counted, 156,600 to 176,400 Newton iterations a run, and each half-rate run of 75.2 periods (3.76 ms) took 143
+to 230 s with 160,600 to 179,500 iterations. The filter runs now take 35 periods of settling and 40 of fit, 75.2
+periods in all, against 70.4 before, and filter_1k at tt took 158,805 iterations against 148,012. The same
+filter_1k run took 125.4 s inside the model bench of the same CI run, with exactly the same count, so the time of
+a run depends on the machine's load, and its work is given by the count. The longest, half_rate_stop at ff_hot and 9.5 kHz, took
+230.0 s in CI and 146.1 s with -j 1 while two other ngspice runs shared the machine (`signoff sim
+signoff/sc_lowpass.toml half_rate_stop --corner ff_hot --at fin=9500 -j 1`), both with exactly 179,478
+iterations.
+`.ci/run` took 21 minutes 32 seconds of wall time and 123 minutes of CPU on 8 cores, the three fault runs
+129 s of it.
 
 Tools
 -----
@@ -252,20 +269,20 @@ detailed router's DRC errors and antenna violations. The script fails when a ste
 check_setup reports anything, or when a figure cannot be read, and tests/test_ctrl_flow.py tests its readers. The
 flow's `make lvs` fails as installed and is not run, and no KLayout DRC or LVS of the block's GDS is made.
 
-These results come from `make ctrl` (`signoff sim` of the three benches), run on this machine on 2026-12-24.
+These results come from the run of `.ci/run` above (`signoff run`, the same three benches).
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| ctrl_bench: failed checks | 0 | 0 (21 short strobes, 15 stored and 6 lost; gain -0.8508 dB at codes 1101 and 1010) | met |
+| ctrl_bench: failed checks | 0 | 0 (19 rate switches; 32 short strobes, 25 stored and 7 lost; gain -0.8506 to -0.8508 dB at 40 kHz against -0.8511 dB, -0.3406 to -0.3407 dB at 20 kHz against -0.3425 dB) | met |
 | ctrl_reset: outputs unknown after reset | 0 | 0 | met |
-| ctrl_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.638 ns (slow), 4.854 ns (fast), both on the 5 ns input bound | met |
-| ctrl_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.305 ns (slow), 0.1005 ns (fast) | met |
+| ctrl_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.642 ns (slow), 4.855 ns (fast), both on the 5 ns input bound | met |
+| ctrl_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.3139 ns (slow), 0.1039 ns (fast) | met |
 | ctrl_route: routing violations | 0 | 0 | met |
 
-The block has 23 flip-flops and 1,506 um2 of cells after synthesis, on a die of 11,204 um2. The flow took 60 to
-80 s of wall time on one thread, and ctrl_bench about 10 s. The planted logic fault,
-tests/faults/settle_counter_width.patch, declares the settle counter four bits wide, so ready never rises.
-ctrl_bench catches it with 8 failures.
+The block has 29 flip-flops and 1,963 um2 of cells (84 cells) after synthesis. filter_clk is timed as a clock
+generated from clk, divided by two (50 us), and ctrl_flow fails unless the timing report lists it so. The flow took
+184 s of wall time in CI on one thread. The planted logic fault, tests/faults/settle_counter_width.patch, declares
+the settle counter four bits wide, so ready never rises, and ctrl_bench catches it.
 
 Real-number model
 -----------------
@@ -333,13 +350,17 @@ because its operating point does not converge without it, and the filter_1k run 
 (Design notes, Operating point of the held filter). Its filter_1k run took 137 to 157 s of CPU at the three
 corners, most of the bench's time.
 
-The figures below are from the signoff run of .ci/run on a clean clone on 2026-12-24, sc_core extracted.
+The figures below are from the signoff run of .ci/run above, sc_core extracted. Crossovers are the model's
+unity-gain frequency times its feedback factor, in the order OTA1 phase 1, phase 2, OTA2 phase 1, phase 2.
 
-| Corner | Model (dB) | Transistors (dB) | gain_diff_db | Crossovers, OTA1 p1, p2, OTA2 p1, p2 (kHz) | Slew, rise and fall (V/us) |
-|---|---|---|---|---|---|
-| tt | -0.8565 | -0.8437 | -0.0128 | 464.9, 287.9, 295.5, 564.9 | OTA1 0.236, 0.237; OTA2 0.188, 0.227 |
-| ss_cold | -0.8559 | -0.8476 | -0.0083 | 373.8, 228.0, 236.0, 443.6 | OTA1 0.158, 0.158; OTA2 0.129, 0.151 |
-| ff_hot | -0.8574 | -0.8385 | -0.0189 | 544.8, 345.6, 350.2, 666.9 | OTA1 0.326, 0.333; OTA2 0.250, 0.314 |
+| Corner | Model (dB) | Transistors (dB) | gain_diff_db | Crossovers (kHz) | Crossovers, half high (kHz) | Slew, rise and fall (V/us) | Slew, half high (V/us) |
+|---|---|---|---|---|---|---|---|
+| tt | -0.8565 | -0.8437 | -0.0128 | 464.9, 287.9, 295.5, 564.9 | 242.2, 148.9, 155.5, 282.0 | OTA1 0.236, 0.237; OTA2 0.188, 0.227 | OTA1 0.118, 0.120; OTA2 0.096, 0.116 |
+| ss_cold | -0.8558 | -0.8476 | -0.0082 | 373.8, 228.0, 236.0, 443.6 | 193.6, 117.6, 123.6, 223.0 | OTA1 0.158, 0.158; OTA2 0.129, 0.151 | OTA1 0.079, 0.080; OTA2 0.065, 0.078 |
+| ff_hot | -0.8573 | -0.8385 | -0.0187 | 542.6, 344.2, 348.8, 663.8 | 287.0, 179.1, 185.3, 336.2 | OTA1 0.324, 0.332; OTA2 0.249, 0.313 | OTA1 0.163, 0.169; OTA2 0.128, 0.162 |
+
+With half high every crossover and slew rate falls to 0.50 to 0.53 of its full-rate value, as the halved branch
+currents give.
 
 At tt the model gives, against the transistor figures of the same run (`make model-response`,
 doc/model_response.txt):
@@ -353,8 +374,23 @@ doc/model_response.txt):
 | attenuation at 19 kHz (dB) | 30.44 | 30.30 | +0.14 |
 
 The model has none of the switches' charge injection, the couplings of the array beyond C1 to C7 or the
-converter's load, so its stopband figures are an estimate. The plots doc/model_response.png and doc/model_thd.png
-are drawn by `python3 -m sclp.plots` from the files of `make model-response` and `make model-thd`.
+converter's load, so its stopband figures are an estimate. At the half rate the model's 500 Hz gain is 0.013 dB
+below the transistors' and its attenuation at 6, 7, 8 and 9.5 kHz within 0.26 dB of theirs
+(doc/model_response_half.txt, same parameters and run).
+
+The model's THD at 1 kHz, tt, against transistor filter_1k runs at the same amplitudes (`make
+model-thd-compare`, doc/model_thd_compare.csv, transistor runs of 2026-12-24 with sc_core extracted):
+
+| Amplitude (mV peak) | Model (dBc) | Transistors (dBc) | Model minus transistors (dB) |
+|---|---|---|---|
+| 150 | -120.0 | -101.2 | -18.8 |
+| 250 | -112.0 | -99.3 | -12.8 |
+| 350 | -88.4 | -86.8 | -1.6 |
+
+Above -90 dBc the two agree within 1.6 dB. Below it the transistors keep a floor near -100 dBc that the model
+lacks (datasheet, Real-number model). The plots doc/model_response.png, doc/model_response_half.png and
+doc/model_thd.png are drawn by `python3 -m sclp.plots` from the files of `make model-response` and `make
+model-thd`, and doc/model_thd_compare.png by `make model-thd-compare`.
 
 Trim procedure
 --------------
