@@ -741,11 +741,12 @@ Area
 ----
 
 sc_core, the drawn capacitor array with its transmission gates, covers 51,488 um2 (``signoff run
-signoff/sc_core.toml``, CELL.area_um2). sc_ctrl, placed and routed by ctrl_flow, has 1,506 um2 of standard cells
-on a die of 11,204 um2. bias_ref, the two OTAs, clkgen and the agnd decoupling capacitor are not drawn. Their
-devices add up to 9,200 um2 of gate, cap_cmim and rppd area in the netlists (bias_ref 3,640, each OTA 1,700,
-clkgen 830, decoupling 1,330). With sc_core and sc_ctrl's die that gives 0.072 mm2 as a lower bound for the
-macro, since a drawn layout of the other blocks will be larger than their devices.
+signoff/sc_core.toml``, CELL.area_um2). sc_ctrl, placed and routed by ctrl_flow in the same run, has 2,513 um2 of
+standard cells (1,963 um2 after synthesis) on a die of 13,432 um2. bias_ref, the two OTAs, clkgen and the agnd
+decoupling capacitor are not drawn. Their devices add up to about 9,270 um2 of gate, cap_cmim and rppd area in
+the netlists (bias_ref 3,640, each OTA 1,730 with the half-rate bias units, clkgen 830, decoupling 1,330). With
+sc_core and sc_ctrl's die that gives 0.074 mm2 as a lower bound for the macro, since a drawn layout of the other
+blocks will be larger than their devices.
 
 .. figure:: sc_core_layout.png
    :width: 60 %

@@ -273,8 +273,9 @@ Whole macro and second clock rate
 The landed macro was then read as a new user meets it, through ``.ci/run`` on a clean clone and filter runs at
 conditions that no row names, and the plan's sections on the second clock rate and on drawing the other blocks
 were read by one reviewer who checked the half-rate figures with short ngspice runs. Figures in the failing
-cases are the review's. The covering benches below had not been run when the table was written, except where a
-cell says so, and their figures are added as the runs are made.
+cases are the review's. Unless a cell names another run, the figures in the last column are from the run of
+``.ci/run`` on a clean clone of commit 3bd1870 on 2026-12-24, with an empty HOME and a minimal PATH (sc_core
+extracted, the other blocks as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -294,22 +295,26 @@ cell says so, and their figures are added as the runs are made.
      - sc_ctrl runs on the chip's 40 kHz clock and makes the macro's clock, divided by two with half high.
        The clock switch, the half pin and the fall of ready happen on one edge at a period boundary, and ready
        rises 64 periods of the macro's clock later.
-     - ctrl_bench, with rate switches both ways and trim writes before, during and after each; ctrl_reset;
-       ctrl_flow with the divided clock as a generated clock
+     - ctrl_bench, with 19 rate switches (four while running, each inside a write with writes before and
+       after it), every phase of the macro clock timed and ready checked at each switch: 0 failures;
+       ctrl_reset: 0 unknown outputs; ctrl_flow with filter_clk as a clock generated from clk divided by
+       two: 4.642 ns of setup and 0.1039 ns of hold slack
    * - U2
      - With sc_ctrl on a 20 kHz clock, trim_d was sampled 50 to 150 us after trim_we rose, past the 75 us hold.
        A trimmed 1100 replaced by 0000 gives 0.69 uA at ss, outside ref_trim.
      - serious
      - The logic never leaves the 40 kHz clock (U1), so the write rule stays three periods of that clock at
        either rate.
-     - ctrl_bench, with writes at the half rate and across each rate switch
+     - ctrl_bench, with writes at the half rate and across each rate switch: 0 failures, 25 short strobes
+       stored and 7 lost, no other code stored
    * - U3
      - The half-rate supply budget left out the trim arrays, each of which always draws its 42 units (1.2 uA)
        to an output or the dump. The held filter at tt drew 9.81 uA at full rate and 6.66 uA with the OTA
        branches halved.
      - minor, printed only
      - A budget of 7 uA at the half rate: core and trim arrays 3.5 uA, OTA branches 3.1 uA, clock 0.06 uA.
-     - the supply figure of the half-rate supply bench at tt, printed
+     - half_rate_supply at tt after the full-rate trim (code 8): 6.73 uA, printed (``make half-rate-supply``,
+       2026-12-24)
    * - U4
      - Capacitance-only extraction leaves every DC figure of bias_ref as the schematic's, so its own row would
        pass I_REF at code 8 with ib1's trim units all in one half of the array and ib2's in the other.
@@ -327,33 +332,40 @@ cell says so, and their figures are added as the runs are made.
        requirements.txt into it. Every Python step of the Makefile and of ``.ci/run`` runs from it. The
        Makefile exports PATH with build/venv/bin first, so the posts and command benches that signoff starts
        take the same python3. ``.ci/run`` installs python3-venv where venv or ensurepip is missing.
-     - ``.ci/run`` with a minimal PATH. ``make deps``, ``make tables``, ``make unit`` (173 passed) and
-       ``make clkgen-timing`` at tt passed in a clean clone with /usr/bin/python3 first on a minimal PATH and
-       an empty HOME, on 2026-12-24.
+     - ``.ci/run`` with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, so that /usr/bin/python3 3.13
+       made the environment: exit 0, both configurations SIGNOFF PASS, in 21 minutes 32 seconds.
    * - M2
      - The specification's second clock rate had no bench, row or pending entry, while signoff/pending was
        empty.
      - serious
      - Five locked rows at 20 kHz with half high: gain_half_rate, atten_half_rate, thd_half_rate,
        pm_int1_half_rate and pm_int2_half_rate. Each stands in signoff/pending until met.
-     - the full ``signoff run`` of signoff/sc_lowpass.toml
+     - ``signoff run signoff/sc_lowpass.toml``: all five met at every corner on the extracted array (500 Hz
+       gain error +0.0035 to +0.0123 dB, attenuation 30.23 dB least, THD -97.7 dBc, margins 75.5 and 72.0
+       degrees least); pending list empty
    * - M3
      - The model's THD against amplitude parts from the transistors' above 300 mV. At tt and 350 mV peak the
        model gave -67.5 dBc and the transistor filter -86.5 dBc.
      - serious for the model's record
      - A make target outside CI compares the model's THD with transistor filter runs at 150, 250 and 350 mV
-       peak at tt, with its results committed. The model is mended where the two part.
-     - that make target and its committed results
+       peak at tt, with its results committed. The model applied the gain at the end of a swing to the whole
+       swing (u/A(u)); it now holds each virtual ground at minus the integral of 1/A from agnd to the output.
+     - ``make model-thd-compare`` on the tt parameters of the CI run, 2026-12-24: model -88.4 dBc against
+       -86.8 dBc at 350 mV; below -90 dBc the model lies 12.8 to 18.8 dB under the transistors' floor near
+       -100 dBc (datasheet, Real-number model)
    * - M4
      - The filter posts settled and fitted over windows given in seconds. At 20 kHz a 0.75 ms settle left the
        start transient in the fit and gave -66.5 dBc, against -98.4 dBc after 1.75 ms on the same run,
        because the transient decays per clock period.
      - hides the half-rate THD
      - The settle and fit windows of the filter post are counted in clock periods.
-     - tests of the post at 40 and 20 kHz on a signal with a decaying start
+     - tests of the post at 40 and 20 kHz on a signal with a decaying start (tests/test_post.py); the post
+       settles for 35 periods and fits 40, and thd_half_rate reads -97.7 dBc
    * - M5
      - The power-down current was stated nowhere. With en low and the clock running it was 7.4 nA at tt and
        251 nA at ff_hot.
      - minor
-     - A power_down bench at every corner, and a figure in the datasheet.
-     - power_down at every corner
+     - A power_down bench at every corner, and a figure in the datasheet. Inverter NMOS shortened to 0.13 um,
+       the OTA bias pins pulled to vdd and the trim steering switches turned off while en is low.
+     - ``make power-down``, 2026-12-24: 5.4 nA at tt, 0.71 nA at ss_cold, 147.9 nA at ff_hot, still above
+       100 nA there, with the leaking devices named in the datasheet, section Power-down
