@@ -9,8 +9,10 @@ by capacitor ratios and the clock, so it does not follow the absolute values of 
 capacitors. The two OTAs are biased from a constant-gm reference that is trimmed once in production at 27 C
 with the program that ships with the macro.
 
-A small control block, sc_ctrl, synchronises the enable and the trim writes of the chip's host to the filter's
-clock and tells the host when the output is valid.
+The macro can also run from a 20 kHz clock with its half pin high. The response then moves down by one half in
+frequency, to a 2 kHz edge, and each OTA draws half its current. A small control block, sc_ctrl, makes the
+macro's clock at either rate from the chip's 40 kHz clock, synchronises the enable, rate and trim requests of the
+chip's host and tells the host when the output is valid.
 
 Operation
 ---------
@@ -550,7 +552,10 @@ samples, against the 6.21 that the trim program assumes.
 Trim procedure
 ~~~~~~~~~~~~~~
 
-The macro is trimmed once at 27 C and 1.2 V with the filter enabled and clocked and vin at agnd. The tester
+The macro is trimmed once at 27 C and 1.2 V with the filter enabled and clocked at 40 kHz with half low, and
+vin at agnd. The trimmed code holds at either rate, because half divides each OTA's current by a fixed device
+ratio. The readings must be taken with half low, because with half high the supply rises by about half as much per
+step and the program's ratio of 6.21 does not hold. The tester
 reads the macro's supply current, averaged over whole clock periods, at codes 0 and 15. The program takes
 6.21 uA of supply current per uA of I_REF, solves for the trim step from the difference of the two readings,
 predicts the code that gives 1 uA, then reads the predicted code and its two neighbours and keeps the one whose
