@@ -3,10 +3,10 @@ from kT/C and the OTAs' .noise.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate.
 Each OTA's input-referred density comes from .noise of the filter held in phase 2 (bench/ota_loop.sp, or
-bench/half_rate_loop.sp with half high, to which this module adds the noise analyses). Its flicker part reaches vout through the sampled transfer of an error held
-over a whole period. Its white part is sampled at the end of each phase with the noise bandwidth of that phase's
-loop, so it is folded with that phase's own crossover and enters as its own sequence. Every switched capacitor
-adds kT/C twice a period as charge into its virtual ground.
+bench/half_rate_loop.sp with half high, to which this module adds the noise analyses). Its flicker part reaches
+vout through the sampled transfer of an error held over a whole period. Its white part is sampled at the end of
+each phase with the noise bandwidth of that phase's loop, so it is folded with that phase's own crossover and
+enters as its own sequence. Every switched capacitor adds kT/C twice a period as charge into its virtual ground.
 """
 
 import argparse
