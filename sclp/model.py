@@ -78,20 +78,17 @@ def read_samples(path, settle_periods=post.SETTLE_PERIODS):
 
 def ideal_db(frequency, half=False):
     """The counts' sampled response at the clock of either rate."""
-    clock = capacitors.CLOCK_HZ / 2 if half else capacitors.CLOCK_HZ
-    return float(20 * np.log10(np.abs(capacitors.response(frequency, clock_hz=clock))))
+    return float(capacitors.gain_db(frequency, clock_hz=capacitors.CLOCK_HZ / rate_plan(half)["stretch"]))
 
 
 def gain_1k(binary, params, folder, amplitude=0.25, frequency=1e3, trim=8, half=False):
-    """The model's figures at one tone, reduced as filter_1k is (or half_rate_gain, with half), the gain error
-    against the ideal at that rate's clock."""
+    """The model's figures at one tone, reduced as filter_1k is (or half_rate_gain, with half), whose post takes
+    the ideal at the clock of the samples."""
     stretch = 2 if half else 1
     name = f"tone_{'half_' if half else ''}{frequency:g}hz_{amplitude * 1e3:g}mv.txt"
     path = run_tones(binary, params, Path(folder) / name, [(frequency, amplitude)], trim, stop=STOP_S * stretch,
                      half=half)
-    result = post.sine_gain(*read_samples(path), frequency)
-    result["gain_err_db"] = result["gain_db"] - ideal_db(frequency, half)
-    return result
+    return post.sine_gain(*read_samples(path), frequency)
 
 
 RESPONSE_HZ = (100, 200, 300, 500, 700, 1e3, 1.5e3, 2e3, 2.5e3, 3e3, 3.5e3, 4e3, 5e3, 6e3, 7e3, 8e3, 9e3, 10e3,
@@ -108,7 +105,8 @@ def rate_plan(half):
     rate, with the time stretch of its longer periods."""
     scale = 0.5 if half else 1.0
     return {"response": [frequency * scale for frequency in RESPONSE_HZ], "pass": 1e3 * scale,
-            "stop": [frequency * scale for frequency in STOP_HZ], "stretch": 2 if half else 1}
+            "stop": [frequency * scale for frequency in STOP_HZ], "stretch": 2 if half else 1,
+            "benches": ("half_rate_gain", "half_rate_stop") if half else ("filter_1k", "filter_stop")}
 
 
 def tone_stop(frequency, half=False):
@@ -185,11 +183,8 @@ def comparison(gains, stops, run, corner="tt", name=None, half=False):
     lines = [f"Model against the transistors at {corner}, {'20' if half else '40'} kHz clock, from {name or run}",
              "", "| Figure | Model | Transistors | Model minus transistors |", "|---|---|---|---|"]
     complete = True
-    if half:
-        gain_points, stop_points = half_rate_points(run)
-    else:
-        gain_points, stop_points = post.gain_points(run), post.stop_points(run)
-    transistor_gain = gain_points.get(corner)
+    gain_bench, stop_bench = plan["benches"]
+    transistor_gain = post.gain_points(run, gain_bench).get(corner)
     label = f"{_frequency(plan['pass'])} gain, 250 mV peak (dB)"
     if transistor_gain is None or "pass" not in gains:
         complete = False
@@ -197,7 +192,7 @@ def comparison(gains, stops, run, corner="tt", name=None, half=False):
     else:
         lines.append(f"| {label} | {gains['pass']:.3f} | {transistor_gain:.3f} | "
                      f"{gains['pass'] - transistor_gain:+.3f} |")
-    transistor_stops = dict(stop_points.get(corner, []))
+    transistor_stops = dict(post.stop_points(run, stop_bench).get(corner, []))
     for frequency in plan["stop"]:
         modelled, measured = stops.get(frequency), transistor_stops.get(frequency)
         label = f"attenuation at {_frequency(frequency)} (dB)"
@@ -257,7 +252,7 @@ def write_response(out, gains, stops, failures, args, half):
     table = out / f"model_response{suffix}.csv"
     table.write_text("frequency_hz,model_gain_db,ideal_gain_db\n" + "\n".join(rows) + "\n")
     lines, complete = comparison(gains, stops, args.run, name=args.run_name, half=half)
-    benches = ("half_rate_gain", "half_rate_stop") if half else ("filter_1k", "filter_stop")
+    benches = plan["benches"]
     lines += ["", f"Model parameters: {args.params}. Curve from single tones of {RESPONSE_MV} mV peak, the "
               f"{_frequency(plan['pass'])} gain as {benches[0]} takes it and the attenuation from two tones of 100 mV "
               f"peak as {benches[1]} takes it. Written by python3 -m sclp.model response."]
@@ -331,5 +326,3 @@ def main():
 
 if __name__ == "__main__":
     main()
-
-
