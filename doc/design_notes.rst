@@ -300,6 +300,9 @@ Distortion above 300 mV
 Second clock rate
 -----------------
 
+Figures in this section are from ``signoff sim`` runs of the benches named, with sc_core extracted and the other
+blocks as schematics, and the model's figures from its runs in Icarus on the tt parameters of the model bench.
+
 Start transient in the half-rate fit
    The filter posts settled for 0.75 ms and fitted every later sample. At 20 kHz that is only 15 clock periods,
    and the start transient, which decays per period, was left in the fit. The posts now settle for 35 periods
