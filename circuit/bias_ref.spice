@@ -106,35 +106,4 @@ xmt2t3 s2 trim3 d2t3 vss sg13_lv_nmos w=8u l=1u ng=8
 xmd2t3 sd2 trim3b d2t3 vss sg13_lv_nmos w=8u l=1u ng=8
 xmu2t3 d2t3 vgn vss vss sg13_lv_nmos w=12u l=12u ng=8
 
-* estimated wire loads
-cwvgn vgn vss 20f ; runs to all 84 unit fingers
-cwvgp vgp vss 3f
-cwvcas vcas vss 5f
-cwncr ncr vss 1f
-cwps5 ps5 vss 1f
-cwps3 ps3 vss 1f
-cwps4 ps4 vss 1f
-cwnr nr vss 3f
-cwns ns vss 2f
-cwenb enb vss 5f
-cws1 s1 vss 5f
-cwsd1 sd1 vss 5f
-cwsd2 sd2 vss 5f
-cws2 s2 vss 5f
-cwib1 ib1 vss 10f ; to the ota
-cwib2 ib2 vss 10f ; to the ota
-cwtrim0b trim0b vss 2f
-cwtrim1b trim1b vss 2f
-cwtrim2b trim2b vss 2f
-cwtrim3b trim3b vss 2f
-cwd1b d1b vss 5f
-cwd1t0 d1t0 vss 2f
-cwd1t1 d1t1 vss 2f
-cwd1t2 d1t2 vss 2f
-cwd1t3 d1t3 vss 2f
-cwd2b d2b vss 5f
-cwd2t0 d2t0 vss 2f
-cwd2t1 d2t1 vss 2f
-cwd2t2 d2t2 vss 2f
-cwd2t3 d2t3 vss 2f
 .ends bias_ref

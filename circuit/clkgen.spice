@@ -100,18 +100,4 @@ xm_2bn p2b g2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm_2pp p2 v2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xm_2pn p2 v2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* estimated wire loads, 2 fF a local net, 5 fF on the feedback nets that cross the cell
-cw_ckn ckn vss 2f
-cw_x x vss 5f
-cw_xb xb vss 5f
-cw_a1 a1 vss 2f
-cw_d1 d1 vss 2f
-cw_s1 s1 vss 2f
-cw_f1 f1 vss 2f
-cw_g1 g1 vss 2f
-cw_a2 a2 vss 2f
-cw_d2 d2 vss 2f
-cw_s2 s2 vss 2f
-cw_f2 f2 vss 2f
-cw_g2 g2 vss 2f
 .ends clkgen

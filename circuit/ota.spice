@@ -41,15 +41,4 @@ xm6c out vbc s6 vss sg13_lv_nmos w=20u l=1u ng=10
 xrz n1 nz vss rppd w=0.5u l=160u b=0
 xcc nz out cap_cmim w=36u l=36u
 
-* wire loads
-cw1 tail vss 2f
-cw2 d1 vss 2f
-cw3 n1 vss 2f
-cw4 nz vss 2f
-cw5 s6 vss 2f
-cw6 x vss 1f
-cw7 vbc vss 3f
-cw8 ib vss 5f
-cw9 sh vss 1f
-cw10 halfb vss 1f
 .ends ota

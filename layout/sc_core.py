@@ -1,14 +1,12 @@
 """Draws sc_core: the unit capacitors of sclp.capacitors in a common-centroid array, and its transmission gates."""
 
 import argparse
-import os
 import re
-import sys
-import tempfile
 from pathlib import Path
 
 import gdstk
 
+from layout.kit import box, kit_cells, label, square
 from sclp.capacitors import COUNTS, PLATES, UNIT_SIDE_UM
 
 ROWS, COLUMNS = 19, 17
@@ -37,13 +35,6 @@ ROW_ORDER = {
     "ends": lambda row: -abs(row - MIDDLE_ROW),
 }
 
-LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal2": (10, 0), "psd": (14, 0),
-    "via1": (19, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0), "via3": (49, 0), "metal4": (50, 0),
-    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0),
-    "topmetal2": (134, 0),
-}
-TEXT = 25
 
 PITCH_X, PITCH_Y = 10.6, 9.6
 MIM = UNIT_SIDE_UM
@@ -111,42 +102,6 @@ def column_nets(grid, column):
 def run_continues(grid, row, column):
     """Whether the plate below this one in its column carries the same bottom net."""
     return row > 0 and PLATES[grid[(row - 1, column)]][1] == PLATES[grid[(row, column)]][1]
-
-
-def kit_cells(library, sizes):
-    """Generates the kit's PCells one at a time in KLayout and reads them into the gdstk library."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
-    os.environ.setdefault("KLAYOUT_PATH", str(root))
-    sys.path += [str(root / "python"), str(root / "python/pycell4klayout-api/source/python")]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
-
-    cells = {}
-    with tempfile.TemporaryDirectory() as folder:
-        for key, (device, parameters) in sizes.items():
-            layout = db.Layout()
-            layout.technology_name = "sg13g2"
-            cell = layout.create_cell(device, "SG13_dev", parameters)
-            cell.name = key
-            path = Path(folder) / f"{key}.gds"
-            layout.write(str(path))
-            for read in gdstk.read_gds(str(path)).cells:
-                if read.name == key:
-                    library.add(read)
-                    cells[key] = read
-    return cells
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
-
-
-def square(cell, layer, x, y, side):
-    box(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (x, y), layer=LAYERS[layer][0], texttype=TEXT))
 
 
 def transmission_gates(path="circuit/sc_core.spice"):
