@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python3
 CALLER_PATH := $(PATH)
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: deps tables core check-core unit layout rules signoff test filter crossings spread clean
+.PHONY: deps tables core check-core unit layout rules extract signoff test filter crossings spread clean
 
 deps: $(VENV_READY)
 
@@ -68,24 +68,34 @@ ctrl: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# sc_core drawn from the counts table, and the rules that the kit's deck leaves out
+# the four leaf blocks drawn, sc_core from the counts table, and the rules that the kit's deck leaves out
+BLOCKS := sc_core ota bias_ref clkgen
+DRAWN := $(BLOCKS:%=build/layout/%.gds)
+
 layout: deps
-	$(PYTHON) -m layout.sc_core --out build/layout/sc_core.gds
+	@for block in $(BLOCKS); do $(PYTHON) -m layout.$$block --out build/layout/$$block.gds || exit 1; done
 
 rules: layout
-	$(PYTHON) -m layout.rules build/layout/sc_core.gds
+	$(PYTHON) -m layout.rules $(DRAWN)
 
-signoff: deps
+# Magic's netlists of the drawn transistor blocks, with parallel fingers folded for the long runs
+FOLDED := ota bias_ref clkgen
+
+extract: layout
+	@for block in $(FOLDED); do signoff extract signoff/$$block.toml $$block || exit 1; done
+	$(PYTHON) -m sclp.fold $(FOLDED)
+
+signoff: extract
 	signoff run $(CONFIG)
 
 # the project's test command, as run by CI
-test: deps tables check-core unit layout rules
+test: deps tables check-core unit layout rules extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the whole filter at the typical corner, figures only
 JOBS ?= 4
-filter: deps layout
+filter: deps extract
 	signoff sim $(CONFIG) filter_1k filter_stop --corner tt --samples 0 -j $(JOBS) --out build/filter
 
 # block benches at the crossings of the specification's ranges, run by hand and never by CI
@@ -101,6 +111,17 @@ crossings: deps layout
 # reference current at 27 C before and after trim, corners and mismatch samples, run by hand and never by CI
 spread: deps
 	signoff sim bench/spread.toml bias_trim trim --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/spread
+
+# the main rows on the schematics of every block at each corner, for the datasheet's table of netlist views;
+# run by hand and never by CI, results in doc/views_schematic.csv
+.PHONY: views-schematic
+VIEW_BENCHES := filter_1k filter_stop trim noise ota_loop half_rate_gain half_rate_stop
+VIEW_CORNERS := tt,ss_cold,ff_hot
+
+views-schematic: deps
+	signoff sim $(CONFIG) $(VIEW_BENCHES) --corner $(VIEW_CORNERS) --schematic --samples 0 -j $(JOBS) \
+		--out build/views_schematic
+	cp build/views_schematic/spec/values.csv doc/views_schematic.csv
 
 # the model's response at both rates and its THD at tt into doc/, on the parameters of the model bench at tt;
 # run by hand and never by CI
