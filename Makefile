@@ -78,6 +78,11 @@ layout: deps
 rules: layout
 	$(PYTHON) -m layout.rules $(DRAWN)
 
+# the pictures of the drawn blocks in doc/; by hand, never by CI
+.PHONY: pictures
+pictures: layout
+	@for block in $(BLOCKS); do $(PYTHON) -m layout.picture build/layout/$$block.gds --out doc/$${block}_layout.png; done
+
 # Magic's netlists of the drawn transistor blocks, with parallel fingers folded for the long runs
 FOLDED := ota bias_ref clkgen
 

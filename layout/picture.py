@@ -1,4 +1,4 @@
-"""Writes a PNG of the drawn sc_core for the documentation."""
+"""Writes a PNG of a drawn block for the documentation, its longer side --size pixels."""
 
 import argparse
 
@@ -14,8 +14,8 @@ SHOWN = {
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", nargs="?", default="build/layout/sc_core.gds")
-    parser.add_argument("--out", default="doc/sc_core_layout.png")
+    parser.add_argument("gds")
+    parser.add_argument("--out", required=True)
     parser.add_argument("--size", type=int, default=900)
     args = parser.parse_args()
 
@@ -30,7 +30,9 @@ def main():
         view.insert_layer(view.end_layers(), properties)
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
-    view.save_image(args.out, args.size, args.size)
+    box = view.cellview(index).layout().top_cell().dbbox()
+    scale = args.size / max(box.width(), box.height())
+    view.save_image(args.out, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
     print(f"wrote {args.out}")
 
 
