@@ -333,3 +333,76 @@ Supply current with en low at ff_hot
    2 um PMOS of p1 and p2b), and 62 nA in bias_ref, where the output and dump cascodes (xmc1, xmc2, xmk1 and
    xmk2, 5 um by 2 um with their gates at 0 V) leak 9.5 to 13.8 nA each and the enable inverter's PMOS carries
    the gate current of the devices that hold the reference off. The macro is still above 100 nA at ff_hot.
+
+Drawn transistor blocks
+-----------------------
+
+Figures in this section are from ``signoff run`` of each block's own configuration (signoff/ota.toml,
+signoff/bias_ref.toml, signoff/clkgen.toml) on its extracted netlist, and from ``signoff sim
+signoff/sc_lowpass.toml`` runs at tt with every block extracted, except where a schematic run is named.
+
+Metal1 pads on narrow strips
+   The source and drain pads of the 0.25 um wide xmxb in ota, and the Via1 pads on clkgen's 0.3 um strips,
+   came to less than the 0.09 um2 of M1.d. Every pad of a source or drain strip now reaches 0.3 um past the
+   strip's end (ota), or measures 0.29 by 0.36 um (clkgen).
+
+Delay capacitors off the grid
+   clkgen's four delay capacitors were placed at the mean x of their risers, which is off the 5 nm grid, so
+   every layer under them and the TopVia2 of their stacks failed. Their positions are rounded to 0.1 um.
+
+TopMetal1 of the larger MIM
+   The via stack of each delay capacitor's top plate sat 1.65 um above the MIM and failed TM1.b. The kit's
+   cmim PCell draws TopMetal1 0.04 um outside the MIM at 16.3 um, 0.08 um inside at 11.5 um and 0.275 um inside
+   only at the 8.11 um unit of sc_core. The stack now sits 2.8 um above the MIM.
+
+Well and contact ends of clkgen's ntap
+   The ntap active ran to 0.2 um from the well's ends (NW.e), and its last contact sat too close to the active's
+   end (Cnt.c). The active now stops 0.3 um inside the well and the contact row 0.55 um from each end.
+
+Two Via2 on one track
+   An inverter's NMOS and PMOS drain risers land on the same track 0.06 um apart, and their two Via2 squares
+   overlapped (V2.a). They now share one Via2.
+
+Resistor straps of bias_ref
+   The Metal1 straps that chain the six rppd segments were first joined at the same end of each pair, which
+   would have shorted the chain. The script was corrected before the first run, and LVS matched the six
+   segments in series.
+
+Magic's fingers in the long runs
+   Magic writes every finger as an instance: 45 in ota, 367 in bias_ref and 70 in clkgen, against 18, 75 and
+   70 schematic devices. sclp/fold.py folds parallel fingers (same model, gate, bulk and length, the same pair
+   of channel nets) into one instance with their widths, junction areas and perimeters summed and ng set to
+   the count, named after the schematic transistor that it matches. The folded netlists have 21, 78 and 70
+   instances with every wire capacitor kept, and `make extract` writes them for the extracted keys of
+   signoff/sc_lowpass.toml. The extra instances are the shorted dummies, which LVS drops.
+
+Run time on the extracted blocks
+   The first filter_1k run at tt on the four extracted blocks took 264.5 s of CPU in 151,899 iterations, with
+   five other ngspice runs on the machine, against 180 to 215 s for schematic runs of filter_1k and filter_stop under the
+   same load. Short runs of 0.3 ms of the same deck, started together so that they shared the load, gave 1.82 ms
+   an iteration with every block extracted, 1.87 ms with bias_ref, clkgen and the OTAs as schematics, and
+   1.90 ms with the dummies dropped or with bias_ref's 681 coupling capacitors moved to vss, so neither the
+   extracted devices nor the wire capacitors cost the time. ngspice's accounting of a 0.1 ms run put 82 % of the
+   analysis in loading the device equations and 10 % in factoring. 83 % of the 40,100 time points of the tt run
+   fall within 0.65 us after a clk edge (about 190 an edge in its first 0.5 us), where the phase drivers and the switches move and
+   the default charge tolerance holds the step short.
+
+   The long benches now run at chgtol = 1e-12, as the earlier table of options (Run time of the long benches)
+   had proposed for this case. filter_1k at tt then took 91,411 iterations and 138.7 s under the same load, with
+   a gain error of +0.0022 dB against +0.0059 dB and THD of -79.8 against -80.2 dBc, and half_rate_stop at
+   ff_hot and 9.5 kHz, the longest run, took 97,541 iterations against 179,478 with 30.21 dB.
+
+Fault patches after the OTA was drawn
+   The two planted slips in circuit/ota.spice (miller_cap_slip and second_stage_current_slip) gave no value
+   once the OTAs ran extracted: the copy's schematic no longer matched its extracted netlist, so the rows they
+   must fail could not run, and a fault that cannot run is no catch. layout/ota.py reads every size from the
+   schematic, so the two faults now rebuild with ``make extract`` in the copy: the slip is drawn, extracted and
+   folded, and reaches the extracted OTA that the rows simulate. The patches were written again against the
+   schematic without its wire loads, with the same slip.
+
+Two layout scripts at once
+   The second OTA fault's copy failed to draw its layout: the kit's PCell library writes each preprocessed
+   module as bondpad_code_pre.py and the like in the temporary folder and removes it after loading, so two
+   scripts that load the library together race for one file. Eight parallel runs of layout/ota.py, three times
+   over, failed 3 times in 24. layout/kit.py now points the library at a temporary folder of its own while it
+   loads, and the same 24 runs all passed.

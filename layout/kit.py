@@ -22,10 +22,16 @@ def kit_cells(library, sizes):
     os.environ.setdefault("KLAYOUT_PATH", str(root))
     sys.path += [str(root / "python"), str(root / "python/pycell4klayout-api/source/python")]
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 
     cells = {}
     with tempfile.TemporaryDirectory() as folder:
+        # the kit's library writes its preprocessed modules under a fixed name in the temporary folder and removes
+        # them, so two scripts that load it at once (make -j, or two fault copies) would race for one file
+        shared, tempfile.tempdir = tempfile.tempdir, folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+        finally:
+            tempfile.tempdir = shared
         for key, (device, parameters) in sizes.items():
             layout = db.Layout()
             layout.technology_name = "sg13g2"
