@@ -128,6 +128,13 @@ views-schematic: deps
 		--out build/views_schematic
 	cp build/views_schematic/spec/values.csv doc/views_schematic.csv
 
+# the datasheet's table of netlist views, doc/views_table.rst, from the committed schematic figures and the
+# values of a finished signoff run on the extracted blocks (RUN); by hand, never by CI
+.PHONY: views
+views: deps
+	cp $(RUN)/values.csv doc/views_extracted.csv
+	$(PYTHON) -m sclp.views
+
 # the model's response at both rates and its THD at tt into doc/, on the parameters of the model bench at tt;
 # run by hand and never by CI
 .PHONY: model-response model-thd model-thd-compare

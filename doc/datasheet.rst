@@ -127,12 +127,16 @@ connects before that plate has opened and reads about 9 mV low. The macro's benc
      - Value
      - Source
    * - phase edge after the clk edge that starts it
-     - at most 354.9 ns (ss_cold), 256.6 ns (tt), 207.6 ns (ff_hot)
-     - filter_1k and filter_stop in the run of the electrical characteristics, sc_core extracted
+     - at most 376.6 ns (ss_cold), 273.7 ns (tt), 217.5 ns (ff_hot)
+     - filter_1k and filter_stop in the run of the electrical characteristics, every block extracted
    * - non-overlap of p1 and p2
-     - 187 to 267 ns at the four crossings, 158 ns at ff_hot
-     - clkgen_timing on the schematic, by ``make crossings`` and when clkgen's delay node was sized (design
-       notes)
+     - at least 164.3 ns at ff_hot on the extracted clkgen; 187 to 267 ns at the four crossings and 158 ns at
+       ff_hot on the schematic
+     - clk_nonoverlap of ``signoff run signoff/clkgen.toml`` on 2026-12-25; clkgen_timing on the schematic, by
+       ``make crossings`` and when clkgen's delay node was sized (design notes)
+   * - latest phase edge after the clk edge, clkgen alone
+     - 378.0 ns at ss_cold on the extracted clkgen, against at most 500 ns
+     - clk_chain of ``signoff run signoff/clkgen.toml`` on 2026-12-25
 
 Control logic
 -------------
@@ -205,9 +209,12 @@ and the model's vout sits at agnd.
 Electrical characteristics
 --------------------------
 
-Every figure below is from the run of ``.ci/run`` on a clean clone on 2026-12-24 (``signoff run
-signoff/sc_lowpass.toml``, SIGNOFF PASS). "Extracted array" means sc_core extracted from its layout
-(capacitances) with bias_ref, the OTAs and clkgen as schematics with estimated wire loads. Least and greatest
+Every figure below is from ``make signoff`` (``make extract``, then ``signoff run signoff/sc_lowpass.toml``) at
+commit 14fe769 on this machine on 2026-12-25, SIGNOFF PASS. "Extracted blocks" means all four leaf blocks
+extracted from their layouts with their wire capacitances (``parasitics = "c"``): sc_core as its capacitance
+matrix, and ota, bias_ref and clkgen as Magic's netlists with their parallel fingers folded into the schematic's
+transistors (``make extract``). The wire loads between blocks are still the estimates of the top level's
+schematic, because the macro is not assembled yet. Least and greatest
 are taken over the corners and samples of the row. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The gain rows are taken against the counts'
 response at the clock of the run (-0.851 dB at 1 kHz with a 40 kHz clock, and the same at 500 Hz with a 20 kHz
@@ -226,117 +233,117 @@ clock), and the filter benches run at the reset code 1000.
    * - 1 kHz gain minus the counts' response, tt (function_tt)
      - 250 mV peak
      - -0.3 to 0.3 dB
-     - +0.0074
-     - +0.0074
-     - filter_1k, extracted array
+     - +0.0022
+     - +0.0022
+     - filter_1k, extracted blocks
    * - 1 kHz gain minus the counts' response (gain_1k)
      - 250 mV peak, tt, ss_cold, ff_hot
      - -0.3 to 0.3 dB
-     - +0.0035
-     - +0.0126
-     - filter_1k, extracted array
+     - +0.0009
+     - +0.0125
+     - filter_1k, extracted blocks
    * - 1 kHz gain minus the counts' response, mismatch (gain_1k_mismatch)
      - 8 fixed-seed samples, tt
      - -0.3 to 0.3 dB
-     - +0.0012
-     - +0.0105
-     - filter_1k, extracted array
+     - -0.0069
+     - +0.0100
+     - filter_1k, extracted blocks
    * - attenuation against the 1 kHz gain (atten)
      - 12, 14, 16 and 19 kHz, 100 mV peak each, every corner
      - at least 28 dB
-     - 30.23
-     - 55.39
-     - filter_stop, extracted array
+     - 30.21
+     - 54.82
+     - filter_stop, extracted blocks
    * - attenuation, stretch (atten_stretch)
      - as atten
      - at least 30 dB
-     - 30.23
-     - 55.39
-     - filter_stop, extracted array
+     - 30.21
+     - 54.82
+     - filter_stop, extracted blocks
    * - supply current after trim (supply)
      - tt, 1.2 V, 27 C
      - 1 to 20 uA
-     - 9.93
-     - 9.93
-     - trim, extracted array
+     - 9.96
+     - 9.96
+     - trim, extracted blocks
    * - supply current after trim, stretch (supply_stretch)
      - tt, 1.2 V, 27 C
      - at most 10 uA
-     - 9.93
-     - 9.93
-     - trim, extracted array
+     - 9.96
+     - 9.96
+     - trim, extracted blocks
    * - I_REF after trim (ref_trim)
      - 27 C, 1.2 V, tt, ss, ff
      - 0.95 to 1.05 uA
      - 0.986
      - 0.997
-     - trim, extracted array
+     - trim, extracted blocks
    * - THD (thd)
      - 1 kHz, 250 mV peak, tt
      - at most -55 dBc
-     - -99.3
-     - -99.3
-     - filter_1k, extracted array
+     - -79.8
+     - -79.8
+     - filter_1k, extracted blocks
    * - output noise, 0 to 4 kHz (noise, estimate)
      - ss, 1.08 V, 85 C
      - at most 250 uV
-     - 105.7
-     - 105.7
-     - noise, extracted array
+     - 105.4
+     - 105.4
+     - noise, extracted blocks
    * - phase margin of OTA1 (pm_int1)
      - real load, both phases, every corner
      - at least 55 deg
-     - 82.2
-     - 91.9
-     - ota_loop, extracted array
+     - 81.1
+     - 91.2
+     - ota_loop, extracted blocks
    * - phase margin of OTA2 (pm_int2)
      - real load, both phases, every corner
      - at least 55 deg
-     - 75.6
-     - 92.2
-     - ota_loop, extracted array
+     - 74.6
+     - 90.2
+     - ota_loop, extracted blocks
    * - 500 Hz gain minus the counts' response at 20 kHz (gain_half_rate)
      - 20 kHz clock, half high, 250 mV peak, every corner
      - -0.3 to 0.3 dB
-     - +0.0035
-     - +0.0123
-     - half_rate_gain, extracted array
+     - +0.0010
+     - +0.0122
+     - half_rate_gain, extracted blocks
    * - attenuation against the 500 Hz gain (atten_half_rate)
      - 20 kHz clock, half high, 6, 7, 8 and 9.5 kHz, 100 mV peak each, every corner
      - at least 28 dB
-     - 30.23
-     - 54.07
-     - half_rate_stop, extracted array
+     - 30.21
+     - 53.69
+     - half_rate_stop, extracted blocks
    * - THD at the half rate (thd_half_rate)
      - 20 kHz clock, half high, 500 Hz, 250 mV peak, tt
      - at most -55 dBc
-     - -97.7
-     - -97.7
-     - half_rate_gain, extracted array
+     - -79.5
+     - -79.5
+     - half_rate_gain, extracted blocks
    * - phase margin of OTA1, half high (pm_int1_half_rate)
      - real load, both phases, every corner
      - at least 55 deg
-     - 75.5
-     - 85.5
-     - half_rate_loop, extracted array
+     - 74.7
+     - 88.8
+     - half_rate_loop, extracted blocks
    * - phase margin of OTA2, half high (pm_int2_half_rate)
      - real load, both phases, every corner
      - at least 55 deg
-     - 72.0
-     - 82.8
-     - half_rate_loop, extracted array
+     - 71.1
+     - 92.3
+     - half_rate_loop, extracted blocks
    * - I_REF after start-up (startup)
      - vdd or en ramp of 1 us or 1 ms, every corner
      - at least 0.5 uA
      - 0.72
      - 1.32
-     - bias_startup, schematic
+     - bias_startup, extracted blocks
    * - model's 1 kHz gain minus the transistors' (model_gain)
      - 250 mV peak, every corner
      - -0.2 to 0.2 dB
-     - -0.0187
-     - -0.0082
-     - model, its parameters and filter_1k on the extracted array
+     - -0.0186
+     - -0.0056
+     - model, its parameters and filter_1k on the extracted blocks
    * - failed checks of ctrl_bench (ctrl_bench)
      -
      - 0
@@ -372,9 +379,9 @@ ctrl_setup and ctrl_hold come from one run of the flow, which prints the worse c
 figures (4.642 and 4.855 ns of setup slack, 0.3139 and 0.1039 ns of hold slack) are from ``make ctrl`` on the same
 logic. The noise row is an estimate, because ngspice has no periodic noise analysis: the kT/C noise of each
 switched capacitor through its noise gain (41.1 uV) and each OTA's noise from .noise in the held phases, folded
-on its own crossover (OTA1 75.9 uV, OTA2 61.0 uV).
+on its own crossover (OTA1 75.7 uV, OTA2 60.7 uV).
 
-Attenuation of each run (dB), filter_stop on the extracted array:
+Attenuation of each run (dB), filter_stop on the extracted blocks:
 
 .. list-table::
    :header-rows: 1
@@ -385,25 +392,25 @@ Attenuation of each run (dB), filter_stop on the extracted array:
      - 16 kHz
      - 19 kHz
    * - tt
-     - 30.56
-     - 54.87
-     - 34.31
-     - 30.30
+     - 30.63
+     - 53.95
+     - 34.20
+     - 30.24
    * - ss_cold
-     - 30.55
-     - 55.39
-     - 34.32
-     - 30.31
+     - 30.60
+     - 54.82
+     - 34.26
+     - 30.28
    * - ff_hot
-     - 30.65
-     - 53.77
-     - 34.19
-     - 30.23
+     - 30.68
+     - 53.48
+     - 34.15
+     - 30.21
 
 .. figure:: response.png
    :width: 80 %
 
-   The counts' ideal sampled response with the stopband points of filter_stop at every corner (extracted array).
+   The counts' ideal sampled response with the stopband points of filter_stop at every corner (extracted blocks).
 
 Second clock rate
 -----------------
@@ -418,7 +425,7 @@ the half rate each OTA's current is the trimmed one divided by the fixed device 
 not change. sc_ctrl switches the rate (Control logic).
 
 The limited rows of the half rate are in the table of electrical characteristics. Attenuation of each run (dB),
-half_rate_stop on the extracted array, from the same run:
+half_rate_stop on the extracted blocks, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -429,26 +436,26 @@ half_rate_stop on the extracted array, from the same run:
      - 8 kHz
      - 9.5 kHz
    * - tt
-     - 30.52
-     - 54.07
-     - 34.32
-     - 30.30
-   * - ss_cold
-     - 30.50
-     - 54.04
-     - 34.34
-     - 30.30
-   * - ff_hot
-     - 30.62
-     - 53.40
-     - 34.20
+     - 30.59
+     - 53.29
+     - 34.21
      - 30.23
+   * - ss_cold
+     - 30.53
+     - 53.69
+     - 34.28
+     - 30.27
+   * - ff_hot
+     - 30.65
+     - 53.13
+     - 34.16
+     - 30.21
 
 .. figure:: response_half.png
    :width: 80 %
 
    The counts' ideal sampled response at a 20 kHz clock with the stopband points of half_rate_stop at every
-   corner (extracted array).
+   corner (extracted blocks).
 
 Figures that no limit judges, each from ``signoff sim`` of its bench on this machine on 2026-12-24, with sc_core
 extracted and bias_ref, the OTAs and clkgen as schematics:
@@ -477,6 +484,52 @@ extracted and bias_ref, the OTAs and clkgen as schematics:
 The noise estimate hardly moves with the rate. The kT/C noise folds into a band that halves with the clock, as
 the signal band does. Each OTA's white noise density doubles with half its transconductance while its crossover,
 and with it the folded bandwidth, halves.
+
+Netlist views
+-------------
+
+The main rows on two netlist views, least and greatest over the corners at which each row is judged.
+"Schematics" is every block on its schematic, from ``make views-schematic`` (``signoff sim
+signoff/sc_lowpass.toml ... --schematic --samples 0`` of filter_1k, filter_stop, trim, noise, ota_loop,
+half_rate_gain and half_rate_stop at tt, ss_cold and ff_hot) on this machine on 2026-12-25, doc/views_schematic.csv.
+"Extracted" is the run of the electrical characteristics, with every block extracted, doc/views_extracted.csv.
+Both runs keep the top level's estimated wire loads between blocks, and both run at the same solver options. The
+last column is the larger move of either end of the range, divided by the schematics' distance from the
+nearer limit. The table is written by ``make views`` (``python3 -m sclp.views``).
+
+.. include:: views_table.rst
+
+Four rows move by more than a tenth of their margin. Each cause below was found by swap runs on this machine on
+2026-12-25: the bench at tt with one block back on its schematic and the other three extracted, each from a copy
+of signoff/sc_lowpass.toml with that block's layout keys taken out (the copies are not kept).
+
+thd
+   -96.9 dBc on the schematics, -79.8 dBc extracted, still 24.8 dB inside its limit. filter_1k at tt gave -95.9
+   dBc with clkgen on its schematic and -79.1 dBc with the OTAs on theirs, and -96.2 dBc with only sc_core
+   extracted, so the whole move comes from the extracted clkgen. Its phases start 21 ns later (273.7 against
+   252.8 ns after the clk edge at tt) and its edges are slower, which changes the signal-dependent charge that
+   the switches and the bench converter's minimum-length sampling gate inject (design review, V3). The 1 kHz
+   gain moves with it, from +0.0071 dB with clkgen on its schematic to +0.0022 dB. thd_half_rate moves from -92.5
+   to -79.5 dBc for the same reason; no swap run was made at the half rate.
+
+atten and atten_half_rate
+   The least attenuation moves by 0.14 dB (30.35 to 30.21 dB, ff_hot at 19 kHz and at 9.5 kHz), 0.06 of its
+   margin. The large shift is the depth of the notch at 14 kHz (7 kHz at the half rate), which falls by 1.6 to 2.5
+   dB. At the notch the output is the residue of a near-cancellation, about 0.2 % of the input, so a small move
+   of the zero changes it by decibels. filter_stop at tt and 14 kHz gave 56.42 dB on the schematics and 53.95 dB
+   extracted, 55.73 dB with sc_core on its schematic, 54.84 dB with clkgen on its schematic, 53.88 dB with the
+   OTAs on theirs and 53.95 dB with bias_ref on its own: the extracted capacitance matrix of sc_core, which moves
+   the zero (core_atten of signoff/sc_core.toml, -0.13 to -0.22 dB), and the later phases of clkgen. The half
+   rate was not swapped.
+
+pm_int2
+   The least moves from 76.5 to 74.6 deg (ff_hot, phase 1) and the greatest from 94.6 to 90.2 deg. ota_loop at tt
+   in phase 2 gave 93.4 deg on the schematics and 89.0 deg extracted, 91.9 deg with sc_core on its schematic,
+   90.5 deg with the OTAs on theirs, and 89.0 deg with clkgen or bias_ref on its schematic. The extracted plate
+   and wire capacitance of sc_core at OTA2's output and the OTA's own 292.5 fF of wiring load the second stage
+   and lower the non-dominant pole. At ss_cold in phase 2 the held operating point is found only by ngspice's
+   transient fallback, which left u1 at 0.34 V in the extracted run and in three of the four swap runs, and
+   at 0.46 V with bias_ref on its schematic, so that corner's figure also follows where the fallback lands (design review, V1).
 
 Power-down
 ----------
@@ -597,9 +650,9 @@ are clk, en, half and trim[3:0] as logic and vin and vout as real. With half hig
 unity-gain frequencies and slew rates, which have parameters of their own. The parameter file is read
 from ``+params=FILE``, and a missing file, a missing, unknown or repeated name, or a value that is not a finite
 number stops the simulation. model/nominal.params holds ideal capacitors and nominal OTA figures. The model bench
-writes a file at each corner from runs of the blocks on the extracted array.
+writes a file at each corner from runs of the macro with every block extracted.
 
-The model's 1 kHz gain minus the transistors' is -0.0128 dB at tt, -0.0082 dB at ss_cold and -0.0187 dB at ff_hot
+The model's 1 kHz gain minus the transistors' is -0.0075 dB at tt, -0.0056 dB at ss_cold and -0.0186 dB at ff_hot
 (model_gain, the same run as the table above). The model bench measures the half-rate figures on the same
 netlist with half high; each crossover and slew rate comes out at 0.50 to 0.53 of its full-rate value. At tt its response from 100 Hz to 19 kHz (``make model-response``,
 single tones of 100 mV peak) compares with the transistors' figures of that run as follows:
@@ -612,25 +665,25 @@ single tones of 100 mV peak) compares with the transistors' figures of that run 
      - Transistors
      - Model minus transistors
    * - 1 kHz gain, 250 mV peak (dB)
-     - -0.857
-     - -0.844
-     - -0.013
+     - -0.856
+     - -0.849
+     - -0.008
    * - attenuation at 12 kHz (dB)
      - 30.28
-     - 30.56
-     - -0.27
+     - 30.63
+     - -0.35
    * - attenuation at 14 kHz (dB)
-     - 53.54
-     - 54.87
-     - -1.32
+     - 53.50
+     - 53.95
+     - -0.45
    * - attenuation at 16 kHz (dB)
      - 34.59
-     - 34.31
-     - +0.28
+     - 34.20
+     - +0.39
    * - attenuation at 19 kHz (dB)
      - 30.44
-     - 30.30
-     - +0.14
+     - 30.24
+     - +0.20
 
 At the half rate, with the same parameters and the half_rate_gain and half_rate_stop runs at tt of the same
 run (``make model-response``, doc/model_response_half.txt):
@@ -643,25 +696,25 @@ run (``make model-response``, doc/model_response_half.txt):
      - Transistors
      - Model minus transistors
    * - 500 Hz gain, 250 mV peak (dB)
-     - -0.857
-     - -0.844
-     - -0.013
+     - -0.856
+     - -0.849
+     - -0.008
    * - attenuation at 6 kHz (dB)
      - 30.30
-     - 30.52
-     - -0.23
+     - 30.59
+     - -0.30
    * - attenuation at 7 kHz (dB)
-     - 53.83
-     - 54.07
-     - -0.23
+     - 53.79
+     - 53.29
+     - +0.51
    * - attenuation at 8 kHz (dB)
      - 34.58
-     - 34.32
-     - +0.26
+     - 34.21
+     - +0.36
    * - attenuation at 9.5 kHz (dB)
      - 30.44
-     - 30.30
-     - +0.14
+     - 30.23
+     - +0.20
 
 The model has no charge injection of the switches, no couplings of the array beyond C1 to C7 and no converter
 load, so its stopband figures are an estimate, and the depth of the notch differs most.
@@ -692,7 +745,7 @@ THD at 1 kHz against the input amplitude, model with the tt parameters of the sa
      - 350
      - 400
    * - THD (dBc)
-     - -123.3
+     - -123.4
      - -122.0
      - -120.0
      - -117.4
@@ -728,7 +781,9 @@ extracted, the other blocks as schematics, on 2026-12-24), doc/model_thd_compare
 Above -90 dBc the two agree within 1.6 dB. There the outputs swing below 0.25 V, where the OTAs' DC gain falls
 (87 dB at 0.25 V and 53 dB at 0.1 V in the tt parameters), and the model's distortion follows the gain table.
 Below -90 dBc the transistors keep a floor near -100 dBc that the model lacks. The model carries none of the
-switches' signal-dependent charge and conductance, a likely source of that floor, which was not traced further. An earlier model held each output where the virtual
+switches' signal-dependent charge and conductance, a likely source of that floor, which was not traced further.
+On the extracted blocks the transistors give -79.8 dBc at 250 mV, above that floor and 32 dB above the model,
+because of the extracted clkgen's later phases (Netlist views); the comparison was not run again on them. An earlier model held each output where the virtual
 ground equals -u/A(u), which applies the gain at the end of a swing to the whole swing, and gave -67.5 dBc at
 350 mV (design notes, Distortion above 300 mV).
 
@@ -745,16 +800,44 @@ ground equals -u/A(u), which applies the gain at the end of a swing to the whole
 Area
 ----
 
-sc_core, the drawn capacitor array with its transmission gates, covers 51,488 um2 (``signoff run
-signoff/sc_core.toml``, CELL.area_um2). sc_ctrl, placed and routed by ctrl_flow in the same run, has 2,513 um2 of
-standard cells (1,963 um2 after synthesis) on a die of 13,432 um2. bias_ref, the two OTAs, clkgen and the agnd
-decoupling capacitor are not drawn. Their devices add up to about 9,270 um2 of gate, cap_cmim and rppd area in
-the netlists (bias_ref 3,640, each OTA 1,730 with the half-rate bias units, clkgen 830, decoupling 1,330). With
-sc_core and sc_ctrl's die that gives 0.074 mm2 as a lower bound for the macro, since a drawn layout of the other
-blocks will be larger than their devices.
+Each block is drawn by its own script in layout/ from the kit's PCells, and each area below is CELL.area_um2 of
+``signoff run signoff/CELL.toml``, in which the kit's DRC is clean and LVS matches.
+
+========  ==========  =========================================================================
+Block     Area (um2)  Layout
+========  ==========  =========================================================================
+sc_core   51,488      17 by 19 unit array in a ring of dummies, transmission gates below it
+bias_ref  69,957      core pair (18 and 72 fingers) in common centroid, 84 trim units in one
+                      common-centroid array, six rppd segments with dummies
+ota       8,046       input pair in common centroid in its own well, interdigitated bias row,
+                      Miller capacitor and nulling resistor beside the second stage
+clkgen    6,633       one NMOS and one PMOS row, delay capacitors below the vss rail
+========  ==========  =========================================================================
+
+The four blocks cover 144,171 um2 with the OTA counted twice. sc_ctrl, placed and routed by ctrl_flow in the
+same run as the macro's rows, has 2,513 um2 of standard cells (1,963 um2 after synthesis) on a die of 13,432
+um2. The top level, with its 2 pF agnd decoupling capacitor and the wiring between blocks, is not drawn yet.
 
 .. figure:: sc_core_layout.png
    :width: 60 %
 
    sc_core as drawn by layout/sc_core.py: the 17 by 19 unit array inside its ring of dummies, with the row of
    transmission gates and the channel buses below it.
+
+.. figure:: ota_layout.png
+   :width: 80 %
+
+   ota as drawn by layout/ota.py.
+
+.. figure:: bias_ref_layout.png
+   :width: 80 %
+
+   bias_ref as drawn by layout/bias_ref.py: the core pair above, the trim array below it, and the plain
+   devices and resistors along the bottom.
+
+.. figure:: clkgen_layout.png
+   :width: 80 %
+
+   clkgen as drawn by layout/clkgen.py, with its outputs at the right edge and the four delay capacitors below
+   the vss rail.
+

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked
 cases by hand and by Python arithmetic; no circuit was simulated for the review. Each finding below was
 fixed in the plan, and the last column names the bench or run that now covers it. A second reading of the plan
-later added the cases S1 to S3.
+later added the cases S1 to S3. A review of the landed macro with its second clock rate, which did run
+simulations, added V1 to V3, and its reading of the plan's section on assembling the macro added W1 to W4.
+The cases still open say so in their last two columns.
 
 .. list-table::
    :header-rows: 1
@@ -319,10 +321,12 @@ extracted, the other blocks as schematics).
      - Capacitance-only extraction leaves every DC figure of bias_ref as the schematic's, so its own row would
        pass I_REF at code 8 with ib1's trim units all in one half of the array and ib2's in the other.
      - minor
-     - Open, because bias_ref is not drawn yet. Its layout script will assert the centroid of each trim group,
-       and the block's row will be start-up at ss_cold with the 1 ms supply ramp on the extracted reference.
-     - open; the layout script's centroid assertion of each trim group and the block's start-up row on the
-       extracted bias_ref will cover it
+     - layout/bias_ref.py places the 84 trim units of both mirrors in one 7 by 12 array and refuses a
+       placement in which the centroid of any trim group or of either mirror's base lies more than half a
+       pitch from the array's centre. The block's own row is start-up at ss_cold with the 1 ms supply ramp on
+       the extracted reference.
+     - tests/test_layout_bias_ref.py, which shows a split placement refused and no GDS written; startup_slow
+       in ``signoff run signoff/bias_ref.toml``: 0.721 uA at ss_cold against at least 0.5 uA
    * - M1
      - ``.ci/run`` and ``make deps`` installed the Python packages into the first python3 on PATH. With only
        the distribution's own Python there (3.11 or later, externally managed, as /usr/bin/python3 3.13 is on
@@ -369,3 +373,53 @@ extracted, the other blocks as schematics).
        the OTA bias pins pulled to vdd and the trim steering switches turned off while en is low.
      - ``make power-down``, 2026-12-24: 5.4 nA at tt, 0.71 nA at ss_cold, 147.9 nA at ff_hot, still above
        100 nA there, with the leaking devices named in the datasheet, section Power-down
+   * - V1
+     - ota_loop and half_rate_loop find their operating point only through ngspice's transient fallback in
+       the held phase 2, where C7's top plate floats.
+     - minor
+     - Open. No defined path or stated nodeset has been given to the held phase yet. At ss_cold in phase 2
+       the fallback left u1 at 0.34 V in the extracted run and at 0.46 V with bias_ref on its schematic, and
+       the phase margins there follow it (datasheet, Netlist views).
+     - open
+   * - V2
+     - The macro's own THD at vout falls to -78 dBc at ss_cold (1.08 V, -20 C), with the second harmonic
+       already on u1. The specification states THD at tt only, so no row fails.
+     - margin
+     - Open. The first integrator's second harmonic at the slow process and low supply has not been traced.
+     - open
+   * - V3
+     - The filter benches read gain and THD through the bench converter's minimum-length gate, whose charge
+       injection cancels or adds to the macro's own second harmonic.
+     - misstates THD
+     - Open. The posts still read the converter's samples. The THD row moves between the netlist views for
+       this reason (datasheet, Netlist views).
+     - open
+   * - W1
+     - The top level's LVS netlist holds the ideal wire-load capacitors cw_ib1 to cw_p2eb, so the macro could
+       never pass LVS.
+     - serious
+     - Open until the macro is drawn. The wire loads between blocks stay estimates in circuit/sc_lowpass.spice,
+       while every leaf block is extracted.
+     - open
+   * - W2
+     - No row sees coupling between blocks. 10 fF from vin to vg1 costs 0.17 dB of attenuation while the 1 kHz
+       gain moves by under 0.001 dB.
+     - serious
+     - Open until the macro is drawn.
+     - open
+   * - W3
+     - Magic extracts every finger as an instance, about 500 PSP instances against 197, and an extracted long
+       run would take 5 to 6 minutes.
+     - serious for CI time
+     - sclp/fold.py folds parallel fingers into one instance named after the schematic transistor, with every
+       wire capacitance kept (21, 78 and 70 instances for ota, bias_ref and clkgen). The time of a long run
+       turned out to lie in the 0.65 us after each clk edge, not in the extracted blocks, so the long benches
+       run at chgtol = 1e-12 (design notes, Run time on the extracted blocks).
+     - CPU time and iterations of every long run of ``signoff run signoff/sc_lowpass.toml`` on the extracted
+       blocks, in the README
+   * - W4
+     - The chip's stock power grid cannot reach vdd and vss pins on Metal3 or Metal4 at the macro's edge.
+     - serious
+     - Open until the macro is drawn with its supply ring.
+     - open
+
