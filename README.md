@@ -147,6 +147,10 @@ analysis time) in 89,175 to 93,504 Newton iterations, the three filter_1k runs i
 half_rate_stop at ff_hot and 6 kHz, 172.8 s, under the 3.5 minutes that a long run may take. Before chgtol was
 set, filter_1k at tt took 151,899 iterations and 264.5 s on the extracted blocks. The time of a run depends on
 the machine's load, and its work is given by the count.
+`.ci/run` on a clean clone of commit 16242c6 with an empty HOME and a minimal PATH (`env -i
+HOME=... PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk .ci/run`) on this machine on 2026-12-25 took 19
+minutes 25 seconds of wall time, with SIGNOFF PASS on all five configurations (the macro's spec 22 of 22 in
+896 s, its three faults in 114 s) and an empty pending list.
 
 Tools
 -----
