@@ -165,6 +165,15 @@ class Drawing:
                 self.m2.append((net, x, y))
         return x0 + active_right
 
+    def row(self, plain, kind, y0):
+        """The plain devices of one kind side by side from x = 0; returns the row's right end and top."""
+        x, top = 0.0, y0
+        for name, model, nodes, w, l, ng in plain:
+            if kind in model:
+                x = self.device(cell_key(kind, w, l, ng), nodes, x + 1.4, y0)
+                top = max(top, y0 + w)
+        return x, top
+
     def resistors(self, chain, x0, y0, rail_y):
         """The rppd chain side by side between two dummies, joined in Metal1 at alternate ends."""
         cell = self.kit["rppd"]
@@ -270,12 +279,7 @@ def draw(out):
     # substrate rail and nmos row with the resistor chain
     rail_y, nmos_y = 0.0, 2.0
     box(top, "activ", -3.0, rail_y, 0, rail_y + 0.5)
-    x = 0.0
-    nmos_top = nmos_y
-    for name, model, nodes, w, l, ng in plain:
-        if "nmos" in model:
-            x = drawing.device(cell_key("nmos", w, l, ng), nodes, x + 1.4, nmos_y)
-            nmos_top = max(nmos_top, nmos_y + w)
+    x, nmos_top = drawing.row(plain, "nmos", nmos_y)
     x = drawing.resistors(resistors, x + 1.5, nmos_y + 0.6, rail_y + 0.25)
     nmos_top = max(nmos_top, nmos_y + 33.0)
     nmos_right = x
@@ -297,13 +301,7 @@ def draw(out):
 
     # pmos row in one n-well under its well tie
     pmos_y = channel_top + 2.5
-    x = 0.0
-    pmos_top = pmos_y
-    for name, model, nodes, w, l, ng in plain:
-        if "pmos" in model:
-            x = drawing.device(cell_key("pmos", w, l, ng), nodes, x + 1.4, pmos_y)
-            pmos_top = max(pmos_top, pmos_y + w)
-    pmos_right = x
+    pmos_right, pmos_top = drawing.row(plain, "pmos", pmos_y)
     tie_y = pmos_top + 1.5
     box(top, "activ", -3.0, tie_y, pmos_right, tie_y + 1.0)
     box(top, "metal1", -3.0, tie_y, pmos_right, tie_y + 1.0)
