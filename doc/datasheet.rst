@@ -801,7 +801,7 @@ Area
 ----
 
 Each block is drawn by its own script in layout/ from the kit's PCells, and each area below is CELL.area_um2 of
-``signoff run signoff/CELL.toml``, in which the kit's DRC is clean and LVS matches.
+``signoff run signoff/CELL.toml`` on 2026-12-25, measured on the drawn layout, in which the kit's DRC is clean and LVS matches.
 
 ========  ==========  =========================================================================
 Block     Area (um2)  Layout

@@ -406,3 +406,10 @@ Two layout scripts at once
    scripts that load the library together race for one file. Eight parallel runs of layout/ota.py, three times
    over, failed 3 times in 24. layout/kit.py now points the library at a temporary folder of its own while it
    loads, and the same 24 runs all passed.
+
+The OTA's layout fault outside make
+   ``signoff run signoff/ota.toml`` started by hand failed its fault: the fault's build called ``python3 -m
+   layout.ota``, and the python3 on that PATH had no gdstk, so the copy drew nothing and a failed build is no
+   catch. Under ``make test`` the virtual environment comes first on PATH and the build passed. The fault now
+   builds with ``make layout``, which takes python3 from build/venv wherever it is started, as sc_core's fault
+   already did.
