@@ -68,12 +68,14 @@ ctrl: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# the four leaf blocks drawn, sc_core from the counts table, and the rules that the kit's deck leaves out
+# the four leaf blocks drawn, sc_core from the counts table, the macro from the four, and the rules that the
+# kit's deck leaves out
 BLOCKS := sc_core ota bias_ref clkgen
-DRAWN := $(BLOCKS:%=build/layout/%.gds)
+DRAWN := $(BLOCKS:%=build/layout/%.gds) build/layout/sc_lowpass.gds
 
 layout: deps
 	@for block in $(BLOCKS); do $(PYTHON) -m layout.$$block --out build/layout/$$block.gds || exit 1; done
+	$(PYTHON) -m layout.sc_lowpass --out build/layout/sc_lowpass.gds
 
 rules: layout
 	$(PYTHON) -m layout.rules $(DRAWN)
@@ -83,18 +85,25 @@ rules: layout
 pictures: layout
 	@for block in $(BLOCKS); do $(PYTHON) -m layout.picture build/layout/$$block.gds --out doc/$${block}_layout.png; done
 
-# Magic's netlists of the drawn transistor blocks, with parallel fingers folded for the long runs
+# Magic's netlists of the drawn blocks and of the macro, with parallel fingers folded for the long runs; the
+# macro's configuration names the folded netlist, so its own extraction is asked for with folded set empty
 FOLDED := ota bias_ref clkgen
 
 extract: layout
-	@for block in $(FOLDED); do signoff extract signoff/$$block.toml $$block || exit 1; done
-	$(PYTHON) -m sclp.fold $(FOLDED)
+	@for block in $(FOLDED) sc_core; do signoff extract signoff/$$block.toml $$block || exit 1; done
+	signoff extract -D folded= signoff/sc_lowpass_macro.toml sc_lowpass
+	$(PYTHON) -m sclp.fold $(FOLDED) sc_lowpass
+
+# the benches' wire loads between blocks against the macro's extraction
+.PHONY: wire-loads
+wire-loads: extract
+	$(PYTHON) -m sclp.wire_loads
 
 signoff: extract
 	signoff run $(CONFIG)
 
 # the project's test command, as run by CI
-test: deps tables check-core unit layout rules extract
+test: deps tables check-core unit layout rules extract wire-loads
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -47,6 +47,7 @@ vbreak7 break7 0 pulse(0 1 {period / 2 + 562.5n} 20n 20n 20n {period / 2})
 rbreak7 break7 0 1meg
 
 xdut vdd vss agnd clk en half trim0 trim1 trim2 trim3 vin vout p2 p2b sc_lowpass
+.include wire_loads.spice
 
 * converter: 2 pF that samples vout while p2 is high, holds, and is reset to agnd in mid phase 1
 xnsample vout p2 conv vss sg13_lv_nmos w=1u l=0.13u

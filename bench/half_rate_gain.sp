@@ -8,9 +8,9 @@ vsignal signal 0 sin({vagnd} 0.25 500 0)
 
 * 35 periods of settling and 40 of fit, as at the full rate
 .control
-save v(clk) v(vin) v(conv) v(xdut.p1) v(p2)
+save v(clk) v(vin) v(vout) v(conv) v(xdut.p1) v(p2)
 tran 0.5u 3.76m
-wrdata half_rate_gain.dat v(clk) v(vin) v(conv)
+wrdata half_rate_gain.dat v(clk) v(vin) v(vout) v(conv)
 wrdata phases.dat v(clk) v(xdut.p1) v(p2)
 rusage traniter tranpoints trantime
 .endc

@@ -1,6 +1,9 @@
 * bench-only dc paths across C4 and C2, three decades below crossover and noiseless
 rdc1 u1 vg1 50meg noisy=0
 rdc2 vout vg2 50meg noisy=0
+* top7 floats in phase 2 on the leakage of its open switch, and the operating point fell back on a transient
+* one at tt and ss_cold. 1 GOhm to vin holds it at its sampled level and adds 1 nS on vg2, a twentieth of rdc2.
+rdc7 xcore.top7 vin 1g noisy=0
 
 * pins, clk held high for phase 1 and low for phase 2, half low unless a bench sets it
 .param half=0

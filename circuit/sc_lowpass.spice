@@ -11,16 +11,4 @@ xota2 vdd vss agnd vg2 vout ib2 half ota
 * The switches dump up to a picocoulomb into agnd at each edge, and the reference buffer sits behind
 * 1 kOhm, so agnd is held locally and settles within a few ns.
 xdecouple agnd vss cap_cmim w=36.46u l=36.46u
-
-* estimated wire loads between blocks
-cw_ib1 ib1 vss 10f
-cw_ib2 ib2 vss 10f
-cw_p1 p1 vss 20f
-cw_p1b p1b vss 20f
-cw_p1e p1e vss 10f
-cw_p1eb p1eb vss 10f
-cw_p2 p2 vss 20f
-cw_p2b p2b vss 20f
-cw_p2e p2e vss 10f
-cw_p2eb p2eb vss 10f
 .ends sc_lowpass

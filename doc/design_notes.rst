@@ -413,3 +413,66 @@ The OTA's layout fault outside make
    catch. Under ``make test`` the virtual environment comes first on PATH and the build passed. The fault now
    builds with ``make layout``, which takes python3 from build/venv wherever it is started, as sc_core's fault
    already did.
+
+Held phase 2 of the loop benches
+--------------------------------
+
+In phase 2 the top plate of C7 (top7) is joined only to C7 and to its open input switch, so in ota_loop and
+half_rate_loop it had no DC path but the switch's leakage. Dynamic gmin, true gmin and source stepping failed
+at tt and at ss_cold in phase 2, with half low and high, and ngspice fell back on a transient operating point,
+which left top7 wherever the pseudo-transient stopped (0.503 V at tt, and 0.823 V with a nodeset at vagnd). At
+ss_cold the fallback also stopped before the loop had settled. In ota_loop vg1 and vg2 sat at 0.392 and
+0.363 V, and the second integrator's crossover read 29.9 kHz (2.1 kHz in half_rate_loop) for a settled 440 kHz
+(222 kHz). Phase 1, where the switch is closed, and ff_hot converged as they were.
+
+bench/held_filter.spice now ties top7 to vin through 1 GOhm, noiseless, so the plate holds its sampled level.
+Through C7 it adds 1 nS on vg2 above 160 Hz, a twentieth of the 50 MOhm DC path across C2. Every corner in
+both phases, with half low and high, then converges by gmin stepping (``signoff sim`` runs of both benches with
+every block extracted). The phase 1 figures did not move, and those of phase 2 at ff_hot, which converged
+before, moved by at most 0.005 deg. At tt in phase 2 the margins hardly depend on the value:
+
+========  ===========  ===========
+Path      pm_int1_deg  pm_int2_deg
+========  ===========  ===========
+100 MOhm  89.243       89.015
+1 GOhm    89.243       88.991
+10 GOhm   89.243       88.989
+========  ===========  ===========
+
+Output read at vout
+-------------------
+
+The filter posts took gain, THD and attenuation from the bench converter, whose 2 pF capacitor samples vout
+through a kit transmission gate of L = 0.13 um while p2 is high and was read 1 us after the rising clk edge. The
+channel charge that the gate releases when p2 opens depends on the signal. In the filter_1k run at tt below, the
+held sample stood 0.55 mV above vout at agnd, with a slope of -6.5e-4 and a square-law term of -1.3e-3 per volt,
+so the converter's samples carried harmonics of their own and read the gain 0.0056 dB low. The gate's charge was
+thus read as the macro's distortion.
+
+The posts now read v(vout) 100 ns before the rising clk edge that ends phase 2, when the output has settled for
+most of the phase and no switch has yet moved, and read vin at the falling clk edge as before. The converter stays
+in the benches as the load on vout. Its reading is printed beside the figures as conv_gain_err_db, conv_thd_dbc
+and conv_atten_db, which no row reads. The settling and fit windows are unchanged, and a data file without the
+vout column fails the post. Moving the read from 50 ns to 1 us before the edge changed the gain by less than
+1e-5 dB and THD by 0.001 dB.
+
+The figures below are from ``signoff sim`` runs on this machine on 2026-12-25, on the extracted blocks with
+estimated wire loads between them, at tt and with filter_1k also at ss_cold:
+
+===========================  ===========  =======  =========
+Bench and corner             Figure       vout     Converter
+===========================  ===========  =======  =========
+filter_1k, tt                gain_err_db  +0.0078  +0.0022
+filter_1k, tt                thd_dbc      -83.12   -79.87
+filter_1k, ss_cold           gain_err_db  +0.0061  +0.0011
+filter_1k, ss_cold           thd_dbc      -77.06   -71.70
+half_rate_gain, tt           gain_err_db  +0.0078  +0.0022
+half_rate_gain, tt           thd_dbc      -83.16   -79.60
+filter_stop, tt, 12 kHz      atten_db     30.629   30.629
+half_rate_stop, tt, 9.5 kHz  atten_db     30.234   30.234
+===========================  ===========  =======  =========
+
+At vout the second harmonic is -83.9 dBc at tt and -77.2 dBc at ss_cold, against -81.4 and -73.6 dBc in the
+converter's samples, and the converter adds a third harmonic of -85.3 and -76.6 dBc where vout has -92.1 and
+-92.5 dBc. The attenuation moves by less than 0.001 dB, because the linear part of the charge scales both tones
+alike. The THD row still holds by 28 dB at tt.

@@ -17,6 +17,8 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("--out", required=True)
     parser.add_argument("--size", type=int, default=900)
+    parser.add_argument("--name", action="append", default=[], metavar="TEXT=X,Y",
+                        help="a name written on the picture at X, Y in um")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -28,6 +30,15 @@ def main():
         properties.fill_color = properties.frame_color = int(color[1:], 16)
         properties.dither_pattern = 5 if layer != 134 else 9
         view.insert_layer(view.end_layers(), properties)
+    for name in args.name:
+        text, place = name.split("=")
+        x, y = (float(value) for value in place.split(","))
+        note = lay.Annotation()
+        note.p1 = note.p2 = db.DPoint(x, y)
+        note.fmt = text
+        note.style = lay.Annotation.StyleLine
+        note.outline = lay.Annotation.OutlineDiag
+        view.insert_annotation(note)
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
     box = view.cellview(index).layout().top_cell().dbbox()

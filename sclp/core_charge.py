@@ -14,10 +14,15 @@ CLOCKS = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 
 def open_plates(netlist_text):
     """sc_core with its plate nets brought out as ports, so the bench can drive each of them."""
+    return open_nets(netlist_text, "sc_core", charge.NETS)
+
+
+def open_nets(netlist_text, cell, nets):
+    """The cell as CELL_open with the nets that are not its ports yet brought out after its own ports."""
     lines = netlist_text.splitlines()
-    start = next((i for i, line in enumerate(lines) if re.match(r"\.subckt\s+sc_core\b", line, re.I)), None)
+    start = next((i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\b", line, re.I)), None)
     if start is None:
-        raise charge.ChargeError("the netlist has no subcircuit sc_core")
+        raise charge.ChargeError(f"the netlist has no subcircuit {cell}")
     end = start + 1
     while end < len(lines) and lines[end].startswith("+"):
         end += 1
@@ -26,25 +31,24 @@ def open_plates(netlist_text):
     body = lines[end:]
     stop = next((i for i, line in enumerate(body) if re.match(r"\.ends", line, re.I)), None)
     if stop is None:
-        raise charge.ChargeError("sc_core has no .ends")
+        raise charge.ChargeError(f"{cell} has no .ends")
     words = {word.lower() for line in body[:stop] if not line.startswith("*") for word in line.split()}
-    inner = [net for net in charge.NETS if net not in ports]
+    inner = [net for net in nets if net not in ports]
     absent = [net for net in inner if net not in words]
     if absent:
-        raise charge.ChargeError(f"sc_core has no net named {', '.join(absent)}")
-    opened = ".subckt sc_core_open " + " ".join(ports + inner)
+        raise charge.ChargeError(f"{cell} has no net named {', '.join(absent)}")
+    opened = f".subckt {cell}_open " + " ".join(ports + inner)
     return "\n".join(lines[:start] + [opened] + body), ports + inner
 
 
-def deck(header, netlist, ports, phase):
-    levels = {clock: (clock.startswith(f"p{phase}") != clock.endswith("b")) for clock in CLOCKS}
-    lines = [f"sc_core capacitance matrix, switches held in phase {phase}",
-             f".include {header}", f".include {netlist}",
-             "vsupply vdd 0 {vdd}", "vground vss 0 0", "vreference agnd 0 {vagnd}"]
-    lines += [f"v{clock} {clock} 0 {{vdd * {int(high)}}}" for clock, high in levels.items()]
-    lines += [f"vd_{net} {net} 0 dc {{vagnd}} ac 0" for net in charge.NETS]
-    lines.append("xcore " + " ".join(ports) + " sc_core_open")
-    lines.append(".control")
+def phase_levels(phase):
+    """Each clock line high or low with the switches held in one phase."""
+    return {clock: (clock.startswith(f"p{phase}") != clock.endswith("b")) for clock in CLOCKS}
+
+
+def matrix_control():
+    """Drives each net's source vd_NET alone and writes the charge on every net per volt to column_NET.dat."""
+    lines = [".control"]
     for net in charge.NETS:
         lines.append(f"alter @vd_{net}[acmag] = 1")
         lines.append(f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}")
@@ -52,8 +56,17 @@ def deck(header, netlist, ports, phase):
             lines.append(f"let q_{other} = -imag(i(vd_{other})) / (2 * pi * {FREQUENCY_HZ:g})")
         lines.append(f"wrdata column_{net}.dat " + " ".join(f"q_{other}" for other in charge.NETS))
         lines.append(f"alter @vd_{net}[acmag] = 0")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines + [".endc", ".end"]
+
+
+def deck(header, netlist, ports, phase):
+    lines = [f"sc_core capacitance matrix, switches held in phase {phase}",
+             f".include {header}", f".include {netlist}",
+             "vsupply vdd 0 {vdd}", "vground vss 0 0", "vreference agnd 0 {vagnd}"]
+    lines += [f"v{clock} {clock} 0 {{vdd * {int(high)}}}" for clock, high in phase_levels(phase).items()]
+    lines += [f"vd_{net} {net} 0 dc {{vagnd}} ac 0" for net in charge.NETS]
+    lines.append("xcore " + " ".join(ports) + " sc_core_open")
+    return "\n".join(lines + matrix_control()) + "\n"
 
 
 def read_matrix(folder):
@@ -99,19 +112,26 @@ def coupling_ff(matrix1, matrix2):
     }
 
 
+def phase_matrices(make_deck, cell, nets):
+    """Opens the cell of signoff's netlist, runs one deck of make_deck(header, netlist, ports, phase) a phase, and
+    returns the matrix of each phase."""
+    header, netlist, folder = macro.signoff_files()
+    text, ports = open_nets(netlist.read_text(), cell, nets)
+    opened = folder / f"{cell}_open.spice"
+    opened.write_text(text)
+    matrices = {}
+    for phase in (1, 2):
+        run = folder / f"phase{phase}"
+        run.mkdir(parents=True, exist_ok=True)
+        macro.run(make_deck(header, opened, ports, phase), run, f"matrix_phase{phase}")
+        matrices[phase] = read_matrix(run)
+        np.savetxt(run / "matrix.txt", matrices[phase], header=" ".join(charge.NETS))
+    return matrices
+
+
 def main():
     try:
-        header, netlist, folder = macro.signoff_files()
-        text, ports = open_plates(netlist.read_text())
-        opened = folder / "sc_core_open.spice"
-        opened.write_text(text)
-        matrices = {}
-        for phase in (1, 2):
-            run = folder / f"phase{phase}"
-            run.mkdir(parents=True, exist_ok=True)
-            macro.run(deck(header, opened, ports, phase), run, f"matrix_phase{phase}")
-            matrices[phase] = read_matrix(run)
-            np.savetxt(run / "matrix.txt", matrices[phase], header=" ".join(charge.NETS))
+        matrices = phase_matrices(deck, "sc_core", charge.NETS)
         result = charge.figures(matrices[1], matrices[2])
         couplings = coupling_ff(matrices[1], matrices[2])
     except (macro.SimulationError, charge.ChargeError, OSError) as error:

@@ -48,18 +48,38 @@ def key_of(nets, model, params):
     return model, gate, bulk, round(value(params["l"]) * 1e9), frozenset((drain, source))
 
 
-def schematic_transistors(path, cell):
-    inside, found = False, []
-    for line in lines_of(path):
-        lower = line.lower()
-        if lower.startswith(".subckt"):
-            inside = lower.split()[1] == cell
-        elif lower.startswith(".ends"):
-            inside = False
-        elif inside and lower.startswith("x"):
-            name, nets, model, params = device(line)
-            if MOS.match(model):
-                found.append((name, nets, model, params))
+def subcircuits(paths):
+    """{name: (pins, device lines)} of every .subckt in the files."""
+    found, current = {}, None
+    for path in paths:
+        for line in lines_of(path):
+            lower = line.lower()
+            if lower.startswith(".subckt"):
+                current = lower.split()[1]
+                found[current] = (line.split()[2:], [])
+            elif lower.startswith(".ends"):
+                current = None
+            elif current and lower.startswith("x"):
+                found[current][1].append(line)
+    return found
+
+
+def schematic_transistors(paths, cell):
+    """The transistors of a cell, through one level of the project's own subcircuits, with the names and nets
+    that Magic's flat netlist gives them (x1/n becomes x1_n)."""
+    cells, found = subcircuits(paths), []
+    for line in cells[cell][1]:
+        name, nets, model, params = device(line)
+        if MOS.match(model):
+            found.append((name, nets, model, params))
+        elif model.lower() in cells:
+            pins, lines = cells[model.lower()]
+            ports = dict(zip(pins, nets))
+            for inner in lines:
+                inner_name, inner_nets, inner_model, inner_params = device(inner)
+                if MOS.match(inner_model):
+                    mapped = [ports.get(net, f"{name}_{net}") for net in inner_nets]
+                    found.append((f"{name}_{inner_name}", mapped, inner_model, inner_params))
     return found
 
 
@@ -128,11 +148,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--extracted", default="build/extracted")
-    parser.add_argument("--schematic", default="circuit/{cell}.spice")
+    parser.add_argument("--schematic", nargs="+", default=["circuit/*.spice"],
+                        help="netlists that hold the cells and the subcircuits that they instantiate")
     args = parser.parse_args()
+    schematics = sorted(path for pattern in args.schematic for path in Path().glob(pattern))
     for cell in args.cells:
         source = Path(args.extracted) / f"{cell}.spice"
-        text, before, after = fold(source, args.schematic.format(cell=cell), cell)
+        text, before, after = fold(source, schematics, cell)
         target = source.with_name(f"{cell}_folded.spice")
         target.write_text(f"* {cell}, Magic's extraction with parallel fingers folded by sclp.fold\n" + text)
         print(f"{cell}: {before} instances extracted, {after} after folding, wrote {target}")

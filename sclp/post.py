@@ -13,8 +13,12 @@ from . import breakpoints, capacitors, measure
 # every harmonic below half the sample rate, which takes 40 samples at a tone of a fortieth of the clock.
 SETTLE_PERIODS = 35
 FIT_PERIODS = 40
+# vout is read 100 ns before the rising clk edge that ends phase 2, when it has settled for most of the phase and
+# the edge's 5 ns ramp has not yet begun
+OUTPUT_LEAD_S = 100e-9
 # the converter holds its sample from the fall of p2 until its reset 3 us into phase 1
 HOLD_READ_S = 1e-6
+COLUMNS = ["clk", "vin", "vout", "conv"]
 # clock rate and passband tone of each bench
 BENCHES = {
     "filter_1k": (40e3, 1e3),
@@ -24,9 +28,11 @@ BENCHES = {
 }
 
 
-def converter_samples(path, settle_periods=SETTLE_PERIODS):
-    """vin at the falling clk edges and the converter's capacitor at the rising ones, over whole periods."""
-    time, waves = measure.read_columns(path, ["clk", "vin", "conv"])
+def bench_samples(path, settle_periods=SETTLE_PERIODS):
+    """vin at the falling clk edges, with vout just before the rising edge that ends the phase 2 after each and
+    the converter's capacitor after that edge, as vin instants, vin, output instants and output under "vout" and
+    "conv"."""
+    time, waves = measure.read_columns(path, COLUMNS)
     level = (waves["clk"].max() + waves["clk"].min()) / 2
     if waves["clk"].max() - waves["clk"].min() < 0.5:
         raise measure.MeasurementError(f"{path}: clk does not toggle")
@@ -34,21 +40,36 @@ def converter_samples(path, settle_periods=SETTLE_PERIODS):
     falling = measure.crossings(time, waves["clk"], level, rising=False)
     falling, rising = paired_edges(falling, rising, settle_periods, 2 * HOLD_READ_S, path)
     vin = measure.sample(time, waves["vin"], falling)
-    out = measure.sample(time, waves["conv"], rising + HOLD_READ_S)
-    return falling, vin, rising, out
+    before = rising - OUTPUT_LEAD_S
+    after = rising + HOLD_READ_S
+    return {"vout": (falling, vin, before, measure.sample(time, waves["vout"], before)),
+            "conv": (falling, vin, rising, measure.sample(time, waves["conv"], after))}
+
+
+def converter_samples(path, settle_periods=SETTLE_PERIODS):
+    return bench_samples(path, settle_periods)["conv"]
 
 
 def paired_edges(falling, rising, settle_periods=SETTLE_PERIODS, guard=0.0, source="samples"):
     """Falling edges after the settling periods, each with the rising edge that ends the phase 2 after it."""
     if len(rising) < 2:
         raise measure.MeasurementError(f"{source}: fewer than two rising clk edges")
-    settle = settle_periods * float(np.median(np.diff(rising)))
+    period = float(np.median(np.diff(rising)))
+    settle = settle_periods * period
     rising = rising[rising > settle]
     falling = falling[(falling > settle) & (falling < rising[-1] - guard)] if len(rising) else falling[:0]
     if len(falling) < FIT_PERIODS:
         raise measure.MeasurementError(f"{source}: only {len(falling)} clock periods after the first "
                                        f"{settle_periods}, the fit needs {FIT_PERIODS}")
+    gaps = np.flatnonzero(np.diff(falling) > 1.5 * period)
+    if len(gaps):
+        raise measure.MeasurementError(f"{source}: no falling clk edge for {np.diff(falling)[gaps[0]]:.3g} s "
+                                       f"after {falling[gaps[0]]:.6g} s")
     rising = np.array([rising[rising > edge][0] for edge in falling])
+    late = np.flatnonzero(rising - falling > period)
+    if len(late):
+        raise measure.MeasurementError(f"{source}: no rising clk edge within a period of the falling edge at "
+                                       f"{falling[late[0]]:.6g} s")
     return falling, rising
 
 
@@ -56,8 +77,15 @@ def clock_rate(instants):
     return 1 / np.median(np.diff(instants))
 
 
+def both_readings(reduce, samples, *args):
+    """The figures of vout, with those of the converter beside them under conv_ names."""
+    result = reduce(*samples["vout"], *args)
+    result.update({f"conv_{name}": value for name, value in reduce(*samples["conv"], *args).items()})
+    return result
+
+
 def gain_error(path, frequency=1e3):
-    return sine_gain(*converter_samples(path), frequency)
+    return both_readings(sine_gain, bench_samples(path), frequency)
 
 
 def checked_rate(instants, expected_hz, source):
@@ -81,7 +109,7 @@ def sine_gain(vin_t, vin, out_t, out, frequency=1e3):
 
 
 def attenuation(path, stop_hz, pass_hz=1e3):
-    return two_tone_attenuation(*converter_samples(path), stop_hz, pass_hz)
+    return both_readings(two_tone_attenuation, bench_samples(path), stop_hz, pass_hz)
 
 
 def two_tone_attenuation(vin_t, vin, out_t, out, stop_hz, pass_hz=1e3):
@@ -133,17 +161,17 @@ def main():
     clock_hz, pass_hz = BENCHES[args.bench]
     try:
         latest_edge = breakpoints.check(data.with_name("phases.dat"))
-        samples = converter_samples(data)
-        checked_rate(samples[2], clock_hz, data)
+        samples = bench_samples(data)
+        checked_rate(samples["vout"][2], clock_hz, data)
         if args.bench.endswith("_stop"):
             fin = args.fin if args.fin is not None else os.environ.get("SIGNOFF_FIN")
             if fin is None:
                 raise measure.MeasurementError("no stopband frequency given (--fin or SIGNOFF_FIN)")
-            result = two_tone_attenuation(*samples, float(fin), pass_hz)
-            names = ["atten_db"]
+            result = both_readings(two_tone_attenuation, samples, float(fin), pass_hz)
+            names = ["atten_db", "conv_atten_db"]
         else:
-            result = sine_gain(*samples, pass_hz)
-            names = ["gain_err_db", "thd_dbc"]
+            result = both_readings(sine_gain, samples, pass_hz)
+            names = ["gain_err_db", "thd_dbc", "conv_gain_err_db", "conv_thd_dbc"]
     except (measure.MeasurementError, breakpoints.EdgeError, ValueError) as error:
         sys.exit(f"{args.bench}: {error}")
     for name in names:

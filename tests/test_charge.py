@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sclp import capacitors, charge, core_charge
+from sclp import capacitors, charge, core_charge, macro_charge
 
 
 def coupled(matrix, a, b, value):
@@ -102,3 +102,27 @@ def test_netlist_without_sc_core_fails():
 def test_missing_column_file_fails(tmp_path):
     with pytest.raises(charge.ChargeError, match="was not written"):
         core_charge.read_matrix(tmp_path)
+
+
+MACRO = """.subckt sc_lowpass vdd vss agnd clk en half trim0 trim1 trim2 trim3 vin vout p2 p2b
+X0 u1 vg1 xcore_top1 xcore_top3 xcore_top5 xcore_top6 xcore_top7 xcore_bot15 xcore_bot36 vg2 p1 p1b p1e p1eb
++ p2e p2eb sg13_lv_nmos w=1u l=1u
+.ends sc_lowpass
+"""
+
+
+def test_macro_deck_holds_the_otas_off_and_forces_every_clock_line():
+    wanted = [macro_charge.NAMES[net] for net in charge.NETS] + list(core_charge.CLOCKS)
+    text, ports = core_charge.open_nets(MACRO, "sc_lowpass", wanted)
+    assert ports[14:19] == ["u1", "vg1", "vg2", "xcore_top1", "xcore_top3"]
+    assert "p2" not in ports[14:] and ".subckt sc_lowpass_open " + " ".join(ports) in text
+    deck = macro_charge.deck("header.spice", "open.spice", ports, 2)
+    assert "ven en 0 0" in deck and "vd_u2 vout 0 dc {vagnd} ac 0" in deck
+    assert "vp2 p2 0 {vdd * 1}" in deck and "vp1 p1 0 {vdd * 0}" in deck
+    assert "xdut " + " ".join(ports) + " sc_lowpass_open" in deck
+
+
+def test_macro_without_an_inner_net_fails():
+    wanted = [macro_charge.NAMES[net] for net in charge.NETS]
+    with pytest.raises(charge.ChargeError, match="xcore_top7"):
+        core_charge.open_nets(MACRO.replace("xcore_top7", "n42"), "sc_lowpass", wanted)

@@ -9,7 +9,7 @@ CASES = Path(__file__).parent / "cases" / "fold"
 
 @pytest.fixture(scope="module")
 def folded():
-    text, before, after = fold(CASES / "mirror_extracted.spice", CASES / "mirror.spice", "mirror")
+    text, before, after = fold(CASES / "mirror_extracted.spice", [CASES / "mirror.spice"], "mirror")
     devices = {}
     for line in text.splitlines():
         if line[0] in "Xx":
@@ -43,3 +43,11 @@ def test_wire_capacitors_kept(folded):
     text = folded[0]
     assert "Cw0 in vss 1.5e-15" in text and "Cw1 out vss 2.5e-15" in text
     assert text.rstrip().endswith(".ends mirror")
+
+
+def test_flat_netlist_of_two_cells():
+    text, before, after = fold(CASES / "pair_extracted.spice", [CASES / "pair.spice", CASES / "mirror.spice"], "pair")
+    names = {device(line)[0] for line in text.splitlines() if line[0] in "Xx"}
+    assert (before, after) == (16, 8)
+    assert names == {"xleft_xm1", "xleft_xm2", "xleft_xm3", "xright_xm1", "xright_xm2", "xright_xm3", "X14", "X15"}
+    assert "Cw0 mid vss 3.5e-15" in text

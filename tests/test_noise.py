@@ -140,12 +140,19 @@ def test_held_top_level_follows_the_product():
     text = held.generate()
     assert "xota1 vdd vss agnd gate1 u1 ib1 half ota" in text and "vbreak1 gate1 vg1" in text
     assert "xdecouple agnd vss cap_cmim" in text
+    assert "cw_vg1 vg1 vss {3e-15 * wireloads}" in text and "xdut." not in text
 
 
 def test_held_top_level_refuses_a_top_without_two_otas():
     top = ".subckt sc_lowpass vdd vss\nxota1 vdd vss agnd vg1 u1 ib1 ota\n.ends sc_lowpass\n"
     with pytest.raises(held.HeldError, match="two ota"):
-        held.held_lines(top, ".subckt ota vdd vss inp inn out ib\n.ends ota\n")
+        held.held_lines(top, ".subckt ota vdd vss inp inn out ib\n.ends ota\n", "cw_u1 xdut.u1 vss 3f\n")
+
+
+def test_held_top_level_refuses_a_load_file_without_loads():
+    top = held.TOP.read_text()
+    with pytest.raises(held.HeldError, match="no cw_"):
+        held.held_lines(top, held.OTA.read_text(), "* nothing\n.param wireloads=1\n")
 
 
 def test_command_outside_signoff_fails(monkeypatch):
