@@ -84,6 +84,9 @@ rules: layout
 .PHONY: pictures
 pictures: layout
 	@for block in $(BLOCKS); do $(PYTHON) -m layout.picture build/layout/$$block.gds --out doc/$${block}_layout.png; done
+	$(PYTHON) -m layout.picture build/layout/sc_lowpass.gds --out doc/sc_lowpass_layout.png --size 700 --name sc_core=90,90 \
+		--name "ota xota1=62,-100" --name "ota xota2=118,-150" --name clkgen=4,-120 --name bias_ref=320,-40 \
+		--name decoupling=180,-65
 
 # Magic's netlists of the drawn blocks and of the macro, with parallel fingers folded for the long runs; the
 # macro's configuration names the folded netlist, so its own extraction is asked for with folded set empty

@@ -12,11 +12,11 @@ cw_p2 p2 vss {20e-15 * wireloads}
 cw_p2b p2b vss {20e-15 * wireloads}
 cw_p2e xdut.p2e vss {10e-15 * wireloads}
 cw_p2eb xdut.p2eb vss {10e-15 * wireloads}
-cw_vg1 xdut.vg1 vss {3e-15 * wireloads}
+cw_vg1 xdut.vg1 vss {4e-15 * wireloads}
 cw_vg2 xdut.vg2 vss {3e-15 * wireloads}
-cw_u1 xdut.u1 vss {3e-15 * wireloads}
+cw_u1 xdut.u1 vss {4e-15 * wireloads}
 cw_vout vout vss {6e-15 * wireloads}
-cw_agnd agnd vss {25e-15 * wireloads}
+cw_agnd agnd vss {30e-15 * wireloads}
 cw_vin vin vss {4e-15 * wireloads}
 cw_en en vss {30e-15 * wireloads}
 cw_half half vss {25e-15 * wireloads}

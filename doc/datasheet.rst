@@ -816,7 +816,58 @@ clkgen    6,633       one NMOS and one PMOS row, delay capacitors below the vss 
 
 The four blocks cover 144,171 um2 with the OTA counted twice. sc_ctrl, placed and routed by ctrl_flow in the
 same run as the macro's rows, has 2,513 um2 of standard cells (1,963 um2 after synthesis) on a die of 13,432
-um2. The top level, with its 2 pF agnd decoupling capacitor and the wiring between blocks, is not drawn yet.
+um2.
+
+The macro is drawn from the four blocks by layout/sc_lowpass.py, which places them, the 2 pF agnd decoupling
+capacitor (the kit's cmim, 36.46 um square) and every net between blocks as straight runs with their vias. Its
+outline is 475.70 by 431.76 um, 205,388 um2 (sc_lowpass.area_um2 of ``signoff run
+signoff/sc_lowpass_macro.toml`` on 2026-12-25), with the kit's DRC clean and LVS matched against
+circuit/sc_lowpass.spice and the four blocks' netlists.
+
+===================  =====================================================================================
+Part                 Placement
+===================  =====================================================================================
+sc_core              top left, its channel and gate row facing down
+ota (xota1, xota2)   turned so that their pins face the channel, below the buses where vg1 and vg2 leave it;
+                     each virtual-ground run is a Metal4 column of 17 to 20 um with the OTA's agnd column 1 um
+                     beside it
+clkgen               transposed below the gate row, its eight phase outputs rising straight to the gate-row
+                     buses
+decoupling           beside xota2, its top plate joined to the agnd bus by a 1 um Metal4 run
+bias_ref             transposed to the right, away from clkgen; ib1 and ib2 leave along its bottom and rise beside
+                     a vss column to Metal3 tracks between vss tracks
+ring                 vss inside vdd, 4 um wide and 3 um apart, vertical sides on TopMetal1 and horizontal sides on
+                     TopMetal2 joined by TopVia2 at the corners
+supply straps        vdd and vss in Metal5 across the band between the channel and the OTAs, from ring side to
+                     ring side; every block's rails reach either a strap or the ring
+===================  =====================================================================================
+
+=========  ======  ======  ==================================
+Pin        Edge    Layer   Position from the lower left (um)
+=========  ======  ======  ==================================
+vout       left    Metal3  y = 193.65
+vin        left    Metal3  y = 190.05
+agnd       left    Metal3  y = 188.85
+clk        bottom  Metal3  x = 55.15
+en         bottom  Metal3  x = 55.75
+p2         bottom  Metal4  x = 74.30
+p2b        bottom  Metal4  x = 76.30
+half       bottom  Metal4  x = 82.30
+trim0      bottom  Metal3  x = 280.40
+trim1      bottom  Metal3  x = 281.10
+trim2      bottom  Metal3  x = 281.80
+trim3      bottom  Metal3  x = 282.50
+vdd        ring    TM1     outer ring, centre line 3.0 um inside the edges
+vss        ring    TM1     inner ring, centre line 10.0 um inside the edges
+=========  ======  ======  ==================================
+
+The Metal3 pins are 0.4 um wide on the left edge and 0.3 um wide on the bottom edge, and the Metal4 pins 0.26 um
+wide. The positions are those of the labels in the GDS that ``make layout`` writes.
+
+.. figure:: sc_lowpass_layout.png
+   :width: 80 %
+
+   The macro as drawn by layout/sc_lowpass.py, each block named, with the ring around it.
 
 .. figure:: sc_core_layout.png
    :width: 60 %

@@ -476,3 +476,66 @@ At vout the second harmonic is -83.9 dBc at tt and -77.2 dBc at ss_cold, against
 converter's samples, and the converter adds a third harmonic of -85.3 and -76.6 dBc where vout has -92.1 and
 -92.5 dBc. The attenuation moves by less than 0.001 dB, because the linear part of the charge scales both tones
 alike. The THD row still holds by 28 dB at tt.
+
+Macro
+-----
+
+Netlist of the macro's own extraction
+   The first coupling trials on the drawn macro read the same capacitance from vin to vg1 with and without an
+   added vin run. ``signoff extract`` writes the netlist that a cell's extracted key names when it has one, and
+   the macro's configuration names the folded netlist, so the trials read the folded netlist of the earlier
+   layout. The key is now ``$folded``, an entry of [vars], and ``make extract`` asks for Magic's own netlist with
+   ``-D folded=`` before it folds that netlist.
+
+Wire loads between blocks
+   The estimates moved from the top level to bench/wire_loads.spice and were set against the capacitance that
+   the macro's extraction adds to each net (the macro's capacitance on the net, coupling included, less what the
+   leaves' extractions hold on its pins), by ``python3 -m sclp.wire_loads`` on the layout as drawn now.
+   ib1 and ib2 were under it, because their runs go along the bottom of bias_ref and up beside the decoupling
+   capacitor, and were raised. Every net between blocks now has an estimate, and ``make test`` fails on one
+   under its extraction.
+
+   ======  =============  ============  ==========
+   Net     Estimate (fF)  Earlier (fF)  Extracted
+   ======  =============  ============  ==========
+   ib1     50             10            39.7
+   ib2     35             10            27.4
+   p1      20             20            2.3
+   p1b     20             20            5.1
+   p1e     10             10            2.4
+   p1eb    10             10            4.3
+   p2      20             20            14.9
+   p2b     20             20            17.3
+   p2e     10             10            2.0
+   p2eb    10             10            3.0
+   vg1     4              none          3.2
+   vg2     3              none          2.2
+   u1      4              none          3.3
+   vout    6              none          4.8
+   agnd    30             none          23.1
+   vin     4              none          2.9
+   en      30             none          23.7
+   half    25             none          17.7
+   clk     10             none          6.7
+   trim0   6              none          3.8
+   trim1   6              none          4.9
+   trim2   6              none          4.9
+   trim3   6              none          3.4
+   ======  =============  ============  ==========
+
+Coupling row of the macro
+   The row was first bounded below only, at 0.05 dB under the array's own shift. The planted vin run beside vg1
+   (tests/faults/vin_beside_vg1.patch, 4.7 fF from vin to vg1 in the extraction) raised the least attenuation
+   of the charge equations instead, from a shift of -0.187 to -0.088 dB at tt, and the fault went uncaught. A
+   coupling into a virtual ground moves the stopband zero, so the least attenuation can move either way. The
+   row now holds the shift within 0.05 dB of the array's own (-0.169 dB, core_charge at tt) on both sides, and
+   the slip fails it while macro_gain_1k still reads +0.0083 dB (``signoff sim`` of both benches at tt on the
+   patched layout, 2026-12-25). Inside sc_core the channel lays agnd tracks on both sides of the vg1 bus, so
+   the slip is drawn beside the macro's own vg1 run at the OTA, the only vg1 metal that the macro adds.
+
+Array taps beside OTA1's columns
+   OTA1's u1 column rose through sc_core's channel 1.3 um beside the Metal4 tap of top5 for 11 um, and its vg1
+   column 1.3 um beside another top5 tap for 7 um, the nearest that any placement of OTA1 left between the taps.
+   The extraction put 0.46 fF more between u1 and top5 than the array alone holds. An agnd Metal4 strip now runs
+   in each gap, from the agnd bus to the channel's agnd track above vg1, and the added u1 to top5 coupling is
+   0.06 fF. vg1 gained 3.4 fF to agnd, a fixed net, and its wire-load estimate was raised with u1's.

@@ -377,49 +377,71 @@ extracted, the other blocks as schematics).
      - ota_loop and half_rate_loop find their operating point only through ngspice's transient fallback in
        the held phase 2, where C7's top plate floats.
      - minor
-     - Open. No defined path or stated nodeset has been given to the held phase yet. At ss_cold in phase 2
-       the fallback left u1 at 0.34 V in the extracted run and at 0.46 V with bias_ref on its schematic, and
-       the phase margins there follow it (datasheet, Netlist views).
-     - open
+     - top7 has no DC path in phase 2 but the leakage of its open switch. The fallback left it at 0.503 V at
+       tt, and at ss_cold it also stopped before the loop settled (vg1 and vg2 at 0.392 and 0.363 V, ugf_int2
+       29.9 kHz for a settled 440 kHz). bench/held_filter.spice ties top7 to vin through 1 GOhm, noiseless,
+       which adds 1 nS on vg2, a twentieth of the DC path across C2 (design notes, Held phase 2 of the loop
+       benches).
+     - ota_loop and half_rate_loop at tt, ss_cold and ff_hot, both phases, half low and high, with every block
+       extracted, none by the fallback (``signoff sim`` runs, 2026-12-25); no fallback note in ``signoff run
+       signoff/sc_lowpass.toml``
    * - V2
      - The macro's own THD at vout falls to -78 dBc at ss_cold (1.08 V, -20 C), with the second harmonic
        already on u1. The specification states THD at tt only, so no row fails.
      - margin
      - Open. The first integrator's second harmonic at the slow process and low supply has not been traced.
-     - open
+       Read at vout on the extracted blocks, filter_1k gives -77.1 dBc at ss_cold (design notes, Output read
+       at vout).
+     - open, until the margin work at the corners
    * - V3
      - The filter benches read gain and THD through the bench converter's minimum-length gate, whose charge
        injection cancels or adds to the macro's own second harmonic.
      - misstates THD
-     - Open. The posts still read the converter's samples. The THD row moves between the netlist views for
-       this reason (datasheet, Netlist views).
-     - open
+     - The posts read vout 100 ns before the rising clk edge that ends phase 2, with the converter kept as its
+       load, and print the converter's reading beside each figure (conv_gain_err_db, conv_thd_dbc,
+       conv_atten_db). On the extracted blocks the converter no longer cancels: it reads 3 to 5 dB worse than
+       vout and adds a third harmonic of its own (design notes, Output read at vout). The datasheet, section
+       Converter timing, states what such a gate adds.
+     - tests/test_post.py (vout read before the edge, the converter's charge showing only in its own figures,
+       a missing vout column failing); both readings of every filter run in ``signoff run
+       signoff/sc_lowpass.toml``
    * - W1
-     - The top level's LVS netlist holds the ideal wire-load capacitors cw_ib1 to cw_p2eb, so the macro could
+     - The top level's LVS netlist held the ideal wire-load capacitors cw_ib1 to cw_p2eb, so the macro could
        never pass LVS.
      - serious
-     - Open until the macro is drawn. The wire loads between blocks stay estimates in circuit/sc_lowpass.spice,
-       while every leaf block is extracted.
-     - open
+     - circuit/sc_lowpass.spice holds kit devices only. The estimated loads between blocks are on the nets of
+       xdut in bench/wire_loads.spice, which the pins file includes and sclp.held copies into the held top
+       level, switched off by wireloads = 0 in the macro's own configuration. Each is at least what the
+       macro's extraction adds to its net, and the nets that had none (vg1, vg2, u1, vout, agnd, vin and the
+       logic pins) have one (design notes, Wire loads between blocks).
+     - LVS of signoff/sc_lowpass_macro.toml (224 devices, 108 nets, matched uniquely); ``make wire-loads`` in
+       ``make test``, which fails on an estimate under its extraction
    * - W2
-     - No row sees coupling between blocks. 10 fF from vin to vg1 costs 0.17 dB of attenuation while the 1 kHz
+     - No row saw coupling between blocks. 10 fF from vin to vg1 costs 0.17 dB of attenuation while the 1 kHz
        gain moves by under 0.001 dB.
      - serious
-     - Open until the macro is drawn.
-     - open
+     - macro_coupling in signoff/sc_lowpass_macro.toml: the two-phase charge equations over the extracted
+       macro's matrix in each phase (sclp/macro_charge.py, en low so that the OTAs add capacitance alone), held
+       within 0.05 dB of the array's own shift on both sides, because a coupling into a virtual ground moves
+       the stopband zero either way (design notes, Coupling row of the macro).
+     - tests/faults/vin_beside_vg1.patch, a vin run at minimum space beside OTA1's vg1 column (4.7 fF): the
+       row reads -0.088 dB against -0.187 dB as drawn and fails, while macro_gain_1k still passes at
+       +0.0083 dB
    * - W3
      - Magic extracts every finger as an instance, about 500 PSP instances against 197, and an extracted long
        run would take 5 to 6 minutes.
      - serious for CI time
      - sclp/fold.py folds parallel fingers into one instance named after the schematic transistor, with every
-       wire capacitance kept (21, 78 and 70 instances for ota, bias_ref and clkgen). The time of a long run
-       turned out to lie in the 0.65 us after each clk edge, not in the extracted blocks, so the long benches
-       run at chgtol = 1e-12 (design notes, Run time on the extracted blocks).
-     - CPU time and iterations of every long run of ``signoff run signoff/sc_lowpass.toml`` on the extracted
-       blocks, in the README
+       wire capacitance kept (21, 78 and 70 instances for ota, bias_ref and clkgen), and folds the macro's flat
+       netlist through one level of its blocks (953 instances extracted, 613 after folding, 197 of them
+       transistors). The time of a long run lay in the 0.65 us after each clk edge, so the long benches run at
+       chgtol = 1e-12 (design notes, Run time on the extracted blocks).
+     - CPU time of every long run of ``signoff run signoff/sc_lowpass.toml`` on the extracted leaves and of
+       filter_1k on the extracted macro, in the README
    * - W4
      - The chip's stock power grid cannot reach vdd and vss pins on Metal3 or Metal4 at the macro's edge.
      - serious
-     - Open until the macro is drawn with its supply ring.
-     - open
-
+     - The macro carries a vdd and a vss ring on TopMetal1 (vertical sides) and TopMetal2 (horizontal sides),
+       labelled as its supply pins, tied to every block's rails through Metal5 straps and via stacks.
+     - DRC and LVS of signoff/sc_lowpass_macro.toml. Open until the abstract declares the ring as power and
+       ground and the chip's stock grid is shown to reach it in OpenROAD

@@ -46,6 +46,12 @@ BIAS_PINS = {"vdd": 36.5, "vss": 37.2, "en": 37.9, "trim0": 38.6, "trim1": 39.3,
              "ib1": 41.4, "ib2": 42.1}
 BIAS_BOTTOM = -5.0
 
+# agnd strips between OTA1's vg1 and u1 columns and the array's top5 taps beside them, up to the channel's
+# agnd track above vg1
+SHIELD_OFFSETS = {"inn": 0.775, "out": -0.79}
+SHIELD_TOP = {"inn": -20.8, "out": -19.0}
+AGND_TRACK_Y = -20.8
+
 # the band between the channel and the OTAs: metal3 tracks, with vss strips on both sides of each bias line,
 # and the metal5 supply straps from ring side to ring side
 BAND = {"vss_a": -35.0, "ib1": -36.0, "vss_b": -37.0, "ib2": -38.0, "vss_c": -39.0, "half": -41.0}
@@ -180,6 +186,12 @@ def draw(out):
             square(top, "via3", pin_x, OTA_PIN_Y, CUT["via3"])
             run(top, "metal4", pin_x, OTA_PIN_Y, pin_x, target)
             square(top, "via4" if kind == "strap" else "via3", pin_x, target, CUT["via3"])
+
+    for pin, offset in SHIELD_OFFSETS.items():
+        x = OTA_X["xota1"] + OTA_PINS[pin] + offset
+        run(top, "metal4", x, BUS_Y["agnd"], x, SHIELD_TOP[pin])
+        for y in (BUS_Y["agnd"], AGND_TRACK_Y):
+            square(top, "via3", x, y, CUT["via3"])
 
     # band tracks from the OTA pins to the columns
     ota1, ota2 = OTA_X["xota1"], OTA_X["xota2"]

@@ -140,7 +140,7 @@ def test_held_top_level_follows_the_product():
     text = held.generate()
     assert "xota1 vdd vss agnd gate1 u1 ib1 half ota" in text and "vbreak1 gate1 vg1" in text
     assert "xdecouple agnd vss cap_cmim" in text
-    assert "cw_vg1 vg1 vss {3e-15 * wireloads}" in text and "xdut." not in text
+    assert "cw_vg1 vg1 vss {4e-15 * wireloads}" in text and "xdut." not in text
 
 
 def test_held_top_level_refuses_a_top_without_two_otas():
