@@ -117,8 +117,27 @@ Converter timing
 The converter's sampling capacitor must connect to vout only while p2 is high, and it must be reset in
 phase 1. C7's top plate opens at the start of phase 2. A converter clocked from the low phase of clk alone
 connects before that plate has opened and reads about 9 mV low. The macro's benches model the converter as a
-2 pF capacitor behind a kit transmission gate driven by p2 and p2b, reset to agnd 3 us into phase 1, and read
-1 us after the rising clk edge.
+2 pF capacitor behind a kit transmission gate (L = 0.13 um, top-plate sampled) driven by p2 and p2b, reset to
+agnd 3 us into phase 1. The figures of this datasheet are read at vout 100 ns before the rising clk edge that
+ends phase 2, with that converter as vout's load.
+
+The converter's own samples, read 1 us after the rising clk edge, carry the charge that its gate releases when p2
+falls, and that charge follows the signal. A minimum-length gate in the customer's converter therefore adds
+distortion and a gain offset of its own, as the bench converter does in the run of the electrical
+characteristics:
+
+=======  ===========  ============  ===========  ============
+Corner   Gain error   Gain error    THD at vout  THD in the
+         at vout      in the        (dBc)        converter
+         (dB)         converter                  (dBc)
+                      (dB)
+=======  ===========  ============  ===========  ============
+tt       +0.0078      +0.0022       -83.1        -79.9
+ss_cold  +0.0061      +0.0011       -77.1        -71.7
+ff_hot   +0.0087      +0.0124       -80.3        -77.0
+=======  ===========  ============  ===========  ============
+
+The converter's attenuation readings agree with vout's within 0.005 dB.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +146,7 @@ connects before that plate has opened and reads about 9 mV low. The macro's benc
      - Value
      - Source
    * - phase edge after the clk edge that starts it
-     - at most 376.6 ns (ss_cold), 273.7 ns (tt), 217.5 ns (ff_hot)
+     - at most 376.6 ns (ss_cold), 274.5 ns (tt, 279.6 ns over its mismatch samples), 217.0 ns (ff_hot)
      - filter_1k and filter_stop in the run of the electrical characteristics, every block extracted
    * - non-overlap of p1 and p2
      - at least 164.3 ns at ff_hot on the extracted clkgen; 187 to 267 ns at the four crossings and 158 ns at
@@ -210,12 +229,13 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from ``make signoff`` (``make extract``, then ``signoff run signoff/sc_lowpass.toml``) at
-commit 14fe769 on this machine on 2026-12-25, SIGNOFF PASS. "Extracted blocks" means all four leaf blocks
+commit 29582a2 on this machine on 2026-12-25, SIGNOFF PASS. "Extracted blocks" means all four leaf blocks
 extracted from their layouts with their wire capacitances (``parasitics = "c"``): sc_core as its capacitance
 matrix, and ota, bias_ref and clkgen as Magic's netlists with their parallel fingers folded into the schematic's
-transistors (``make extract``). The wire loads between blocks are still the estimates of the top level's
-schematic, because the macro is not assembled yet. Least and greatest
-are taken over the corners and samples of the row. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+transistors (``make extract``). The wire loads between blocks are the estimates of bench/wire_loads.spice, each
+at least what the drawn macro's extraction adds to its net. Gain, THD and attenuation are read at vout 100 ns
+before the end of phase 2, with the bench converter as its load (Converter timing). Least and greatest are taken
+over the corners and samples of the row. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The gain rows are taken against the counts'
 response at the clock of the run (-0.851 dB at 1 kHz with a 40 kHz clock, and the same at 500 Hz with a 20 kHz
 clock), and the filter benches run at the reset code 1000.
@@ -233,32 +253,32 @@ clock), and the filter benches run at the reset code 1000.
    * - 1 kHz gain minus the counts' response, tt (function_tt)
      - 250 mV peak
      - -0.3 to 0.3 dB
-     - +0.0022
-     - +0.0022
+     - +0.0078
+     - +0.0078
      - filter_1k, extracted blocks
    * - 1 kHz gain minus the counts' response (gain_1k)
      - 250 mV peak, tt, ss_cold, ff_hot
      - -0.3 to 0.3 dB
-     - +0.0009
-     - +0.0125
+     - +0.0061
+     - +0.0087
      - filter_1k, extracted blocks
    * - 1 kHz gain minus the counts' response, mismatch (gain_1k_mismatch)
      - 8 fixed-seed samples, tt
      - -0.3 to 0.3 dB
-     - -0.0069
-     - +0.0100
+     - +0.0019
+     - +0.0108
      - filter_1k, extracted blocks
    * - attenuation against the 1 kHz gain (atten)
      - 12, 14, 16 and 19 kHz, 100 mV peak each, every corner
      - at least 28 dB
      - 30.21
-     - 54.82
+     - 54.84
      - filter_stop, extracted blocks
    * - attenuation, stretch (atten_stretch)
      - as atten
      - at least 30 dB
      - 30.21
-     - 54.82
+     - 54.84
      - filter_stop, extracted blocks
    * - supply current after trim (supply)
      - tt, 1.2 V, 27 C
@@ -281,8 +301,8 @@ clock), and the filter benches run at the reset code 1000.
    * - THD (thd)
      - 1 kHz, 250 mV peak, tt
      - at most -55 dBc
-     - -79.8
-     - -79.8
+     - -83.1
+     - -83.1
      - filter_1k, extracted blocks
    * - output noise, 0 to 4 kHz (noise, estimate)
      - ss, 1.08 V, 85 C
@@ -293,44 +313,44 @@ clock), and the filter benches run at the reset code 1000.
    * - phase margin of OTA1 (pm_int1)
      - real load, both phases, every corner
      - at least 55 deg
-     - 81.1
+     - 81.0
      - 91.2
      - ota_loop, extracted blocks
    * - phase margin of OTA2 (pm_int2)
      - real load, both phases, every corner
      - at least 55 deg
      - 74.6
-     - 90.2
+     - 90.9
      - ota_loop, extracted blocks
    * - 500 Hz gain minus the counts' response at 20 kHz (gain_half_rate)
      - 20 kHz clock, half high, 250 mV peak, every corner
      - -0.3 to 0.3 dB
-     - +0.0010
-     - +0.0122
+     - +0.0062
+     - +0.0084
      - half_rate_gain, extracted blocks
    * - attenuation against the 500 Hz gain (atten_half_rate)
      - 20 kHz clock, half high, 6, 7, 8 and 9.5 kHz, 100 mV peak each, every corner
      - at least 28 dB
      - 30.21
-     - 53.69
+     - 53.71
      - half_rate_stop, extracted blocks
    * - THD at the half rate (thd_half_rate)
      - 20 kHz clock, half high, 500 Hz, 250 mV peak, tt
      - at most -55 dBc
-     - -79.5
-     - -79.5
+     - -83.2
+     - -83.2
      - half_rate_gain, extracted blocks
    * - phase margin of OTA1, half high (pm_int1_half_rate)
      - real load, both phases, every corner
      - at least 55 deg
-     - 74.7
-     - 88.8
+     - 74.6
+     - 84.9
      - half_rate_loop, extracted blocks
    * - phase margin of OTA2, half high (pm_int2_half_rate)
      - real load, both phases, every corner
      - at least 55 deg
      - 71.1
-     - 92.3
+     - 81.9
      - half_rate_loop, extracted blocks
    * - I_REF after start-up (startup)
      - vdd or en ramp of 1 us or 1 ms, every corner
@@ -341,8 +361,8 @@ clock), and the filter benches run at the reset code 1000.
    * - model's 1 kHz gain minus the transistors' (model_gain)
      - 250 mV peak, every corner
      - -0.2 to 0.2 dB
-     - -0.0186
-     - -0.0056
+     - -0.0148
+     - -0.0108
      - model, its parameters and filter_1k on the extracted blocks
    * - failed checks of ctrl_bench (ctrl_bench)
      -
@@ -531,6 +551,31 @@ pm_int2
    transient fallback, which left u1 at 0.34 V in the extracted run and in three of the four swap runs, and
    at 0.46 V with bias_ref on its schematic, so that corner's figure also follows where the fallback lands (design review, V1).
 
+Extracted macro
+---------------
+
+The drawn macro is also simulated as one extracted cell, with every wire between blocks and every coupling
+between them, by ``signoff run signoff/sc_lowpass_macro.toml`` at commit 29582a2 on 2026-12-25 (SIGNOFF PASS).
+Its netlist is Magic's flat extraction with parallel fingers folded (953 instances extracted, 613 after
+folding), and the benches' estimated wire loads are off (wireloads = 0). Both rows run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+   * - 1 kHz gain minus the counts' response (macro_gain_1k), 250 mV peak
+     - -0.3 to 0.3 dB
+     - +0.0082 dB, THD at vout -83.3 dBc, 119.3 s of CPU
+   * - least attenuation of the charge equations over the macro's matrix minus the counts' (macro_coupling)
+     - -0.22 to -0.12 dB, the array's own -0.169 dB within 0.05 dB
+     - -0.187 dB
+
+A vin run laid at minimum space beside OTA1's vg1 column (4.7 fF from vin to vg1), planted by
+tests/faults/vin_beside_vg1.patch, moves macro_coupling to -0.088 dB and fails it, while the 1 kHz gain of the
+slipped macro reads +0.0083 dB.
+
 Power-down
 ----------
 
@@ -652,7 +697,7 @@ from ``+params=FILE``, and a missing file, a missing, unknown or repeated name, 
 number stops the simulation. model/nominal.params holds ideal capacitors and nominal OTA figures. The model bench
 writes a file at each corner from runs of the macro with every block extracted.
 
-The model's 1 kHz gain minus the transistors' is -0.0075 dB at tt, -0.0056 dB at ss_cold and -0.0186 dB at ff_hot
+The model's 1 kHz gain minus the transistors' is -0.0132 dB at tt, -0.0108 dB at ss_cold and -0.0148 dB at ff_hot
 (model_gain, the same run as the table above). The model bench measures the half-rate figures on the same
 netlist with half high; each crossover and slew rate comes out at 0.50 to 0.53 of its full-rate value. At tt its response from 100 Hz to 19 kHz (``make model-response``,
 single tones of 100 mV peak) compares with the transistors' figures of that run as follows:
@@ -666,16 +711,16 @@ single tones of 100 mV peak) compares with the transistors' figures of that run 
      - Model minus transistors
    * - 1 kHz gain, 250 mV peak (dB)
      - -0.856
-     - -0.849
-     - -0.008
+     - -0.843
+     - -0.013
    * - attenuation at 12 kHz (dB)
      - 30.28
      - 30.63
      - -0.35
    * - attenuation at 14 kHz (dB)
      - 53.50
-     - 53.95
-     - -0.45
+     - 53.96
+     - -0.46
    * - attenuation at 16 kHz (dB)
      - 34.59
      - 34.20
@@ -697,8 +742,8 @@ run (``make model-response``, doc/model_response_half.txt):
      - Model minus transistors
    * - 500 Hz gain, 250 mV peak (dB)
      - -0.856
-     - -0.849
-     - -0.008
+     - -0.843
+     - -0.013
    * - attenuation at 6 kHz (dB)
      - 30.30
      - 30.59
@@ -706,7 +751,7 @@ run (``make model-response``, doc/model_response_half.txt):
    * - attenuation at 7 kHz (dB)
      - 53.79
      - 53.29
-     - +0.51
+     - +0.50
    * - attenuation at 8 kHz (dB)
      - 34.58
      - 34.21
@@ -782,8 +827,9 @@ Above -90 dBc the two agree within 1.6 dB. There the outputs swing below 0.25 V,
 (87 dB at 0.25 V and 53 dB at 0.1 V in the tt parameters), and the model's distortion follows the gain table.
 Below -90 dBc the transistors keep a floor near -100 dBc that the model lacks. The model carries none of the
 switches' signal-dependent charge and conductance, a likely source of that floor, which was not traced further.
-On the extracted blocks the transistors give -79.8 dBc at 250 mV, above that floor and 32 dB above the model,
-because of the extracted clkgen's later phases (Netlist views); the comparison was not run again on them. An earlier model held each output where the virtual
+On the extracted blocks, read at vout, the transistors give -83.1 dBc at 250 mV, above that floor and 28.9 dB
+above the model, because of the extracted clkgen's later phases (Netlist views); the comparison was not run again
+on them, and its transistor runs were read through the bench converter. An earlier model held each output where the virtual
 ground equals -u/A(u), which applies the gain at the end of a swing to the whole swing, and gave -67.5 dBc at
 350 mV (design notes, Distortion above 300 mV).
 

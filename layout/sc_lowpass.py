@@ -8,9 +8,15 @@ from pathlib import Path
 
 import gdstk
 
-from layout.kit import LAYERS, box, kit_cells, label, square
+from layout.kit import box, kit_cells, label, square
+from sclp.held import subcircuit
 
 BLOCKS = ["sc_core", "ota", "bias_ref", "clkgen"]
+TOP = Path(__file__).resolve().parent.parent / "circuit/sc_lowpass.spice"
+ANALOG = {"vin", "vout", "agnd"}
+SUPPLIES = {"vdd", "vss"}
+# a pin's label lies at most this far inside the outline
+PIN_DEPTH = 0.5
 
 # placements in sc_core's own frame; the OTAs turn their pin edge up to the channel, clkgen and bias_ref are
 # transposed so that clkgen's outputs face the gate row and bias_ref's pins face down
@@ -118,6 +124,33 @@ def blocks(library):
             library.add(cell)
         found[block] = tops[0]
     return found
+
+
+def check_pins(cell, edge, ports):
+    """Every port labelled once, each signal pin at the outline's edge, the analog pins on one side and the
+    logic pins on another."""
+    found = {}
+    for text in cell.labels:
+        found.setdefault(text.text, []).append(text.origin)
+    if sorted(found) != sorted(ports):
+        raise ValueError(f"labels {sorted(found)} do not match the ports {sorted(ports)}")
+    twice = sorted(name for name, places in found.items() if len(places) > 1)
+    if twice:
+        raise ValueError(f"ports labelled more than once: {twice}")
+    left, bottom, right, upper = edge
+    sides = {}
+    for name, [(x, y)] in found.items():
+        if name in SUPPLIES:
+            continue
+        near = [side for side, depth in (("left", x - left), ("bottom", y - bottom), ("right", right - x),
+                                         ("top", upper - y)) if 0 <= depth <= PIN_DEPTH]
+        if len(near) != 1:
+            raise ValueError(f"pin {name} at ({x:g}, {y:g}) is not at one edge of the outline")
+        sides[name] = near[0]
+    analog = {side for name, side in sides.items() if name in ANALOG}
+    logic = {side for name, side in sides.items() if name not in ANALOG}
+    if len(analog) != 1 or len(logic) != 1 or analog == logic:
+        raise ValueError(f"analog pins on {sorted(analog)} and logic pins on {sorted(logic)}, not one side each")
 
 
 def draw(out):
@@ -279,6 +312,8 @@ def draw(out):
         label(top, "metal3", pin, bias_x + BIAS_PINS[pin], edge[1] + 0.3)
     for net in ("p2", "p2b", "half"):
         label(top, "metal4", net, COLUMN_X[net], edge[1] + 0.3)
+
+    check_pins(top, edge, subcircuit(TOP.read_text(), "sc_lowpass")[0])
 
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)

@@ -68,34 +68,35 @@ Results
 -------
 
 The table comes from `make signoff` (`make extract`, then `signoff run signoff/sc_lowpass.toml`) at commit
-14fe769 on this machine on 2026-12-25, with all four leaf blocks extracted from their drawn layouts with their
+29582a2 on this machine on 2026-12-25, with all four leaf blocks extracted from their drawn layouts with their
 wire capacitances (`parasitics = "c"`): sc_core as its capacitance matrix, and ota, bias_ref and clkgen as
-Magic's netlists with their parallel fingers folded (`make extract`). The wire loads between blocks are still
-the estimates in circuit/sc_lowpass.spice, because the macro is not assembled yet. The logic rows come from
-Icarus and OpenROAD. Its verdict was SIGNOFF PASS. The trim rows use the code that the trim program picked at
+Magic's netlists with their parallel fingers folded (`make extract`). The wire loads between blocks are the
+estimates in bench/wire_loads.spice, each at least what the drawn macro's extraction adds to its net (`make
+wire-loads`). Gain, THD and attenuation are read at vout at the end of phase 2, with the bench converter as
+its load. The logic rows come from Icarus and OpenROAD. Its verdict was SIGNOFF PASS. The trim rows use the code that the trim program picked at
 each corner, and the filter benches run at the reset code 1000. The CI run of `.ci/run` repeats it.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_tt: 1 kHz gain minus ideal, tt | within 0.3 dB | +0.0022 dB | met |
-| gain_1k: the same, every corner | within 0.3 dB | +0.0009 (ss_cold) to +0.0125 dB (ff_hot) | met |
-| gain_1k_mismatch: 8 fixed-seed samples, tt | within 0.3 dB | -0.0069 to +0.0100 dB | met |
+| function_tt: 1 kHz gain minus ideal, tt | within 0.3 dB | +0.0078 dB | met |
+| gain_1k: the same, every corner | within 0.3 dB | +0.0061 (ss_cold) to +0.0087 dB (ff_hot) | met |
+| gain_1k_mismatch: 8 fixed-seed samples, tt | within 0.3 dB | +0.0019 to +0.0108 dB | met |
 | atten: 12, 14, 16, 19 kHz, every corner | at least 28 dB | 30.21 dB least (ff_hot, 19 kHz), all 12 runs finished | met |
 | atten_stretch | at least 30 dB | 30.21 dB least, same runs | stretch, met |
 | supply: tt, 1.2 V, 27 C, after trim | 1 to 20 uA | 9.96 uA (code 8) | met |
 | supply_stretch | at most 10 uA | 9.96 uA | stretch, met |
 | ref_trim: 27 C, every process corner | 0.95 to 1.05 uA | 0.9967 (tt, code 8), 0.9862 (ss, code 12), 0.9896 uA (ff, code 4) | met |
-| thd: 1 kHz, 250 mV peak, tt | at most -55 dBc | -79.8 dBc | met |
+| thd: 1 kHz, 250 mV peak, tt | at most -55 dBc | -83.1 dBc | met |
 | noise: 0 to 4 kHz, ss, 85 C (estimate) | at most 250 uV | 105.4 uV, each phase folded on its own crossover | met |
-| pm_int1: both phases, every corner | at least 55 deg | 81.1 to 91.2 deg | met |
-| pm_int2: both phases, every corner | at least 55 deg | 74.6 to 90.2 deg | met |
+| pm_int1: both phases, every corner | at least 55 deg | 81.0 to 91.2 deg | met |
+| pm_int2: both phases, every corner | at least 55 deg | 74.6 to 90.9 deg | met |
 | startup: vdd or en ramp, 1 us and 1 ms | at least 0.5 uA | 0.72 to 1.32 uA | met |
-| gain_half_rate: 500 Hz gain minus ideal at 20 kHz, half high, every corner | within 0.3 dB | +0.0010 (ss_cold) to +0.0122 dB (ff_hot) | met |
+| gain_half_rate: 500 Hz gain minus ideal at 20 kHz, half high, every corner | within 0.3 dB | +0.0062 (ss_cold) to +0.0084 dB (ff_hot) | met |
 | atten_half_rate: 6, 7, 8, 9.5 kHz at 20 kHz, every corner | at least 28 dB | 30.21 dB least (ff_hot, 9.5 kHz), all 12 runs finished | met |
-| thd_half_rate: 500 Hz, 250 mV peak, 20 kHz, tt | at most -55 dBc | -79.5 dBc | met |
-| pm_int1_half_rate: half high, both phases, every corner | at least 55 deg | 74.7 to 88.8 deg | met |
-| pm_int2_half_rate: half high, both phases, every corner | at least 55 deg | 71.1 to 92.3 deg | met |
-| model_gain: the model's 1 kHz gain minus the transistors', every corner | within 0.2 dB | -0.0186 (ff_hot) to -0.0056 dB (ss_cold) | met |
+| thd_half_rate: 500 Hz, 250 mV peak, 20 kHz, tt | at most -55 dBc | -83.2 dBc | met |
+| pm_int1_half_rate: half high, both phases, every corner | at least 55 deg | 74.6 to 84.9 deg | met |
+| pm_int2_half_rate: half high, both phases, every corner | at least 55 deg | 71.1 to 81.9 deg | met |
+| model_gain: the model's 1 kHz gain minus the transistors', every corner | within 0.2 dB | -0.0148 (ff_hot) to -0.0108 dB (ss_cold) | met |
 | ctrl_bench: failed checks | 0 | 0 | met |
 | ctrl_reset: outputs unknown after reset | 0 | 0 | met |
 | ctrl_setup: slow and fast, 5 % derate | at least 0 ns | 4.642 ns | met |
@@ -106,13 +107,18 @@ Attenuation of each run (dB), from the same run:
 
 | Corner | 12 kHz | 14 kHz | 16 kHz | 19 kHz | 6 kHz, half | 7 kHz, half | 8 kHz, half | 9.5 kHz, half |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30.63 | 53.95 | 34.20 | 30.24 | 30.59 | 53.29 | 34.21 | 30.23 |
-| ss_cold | 30.60 | 54.82 | 34.26 | 30.28 | 30.53 | 53.69 | 34.28 | 30.27 |
-| ff_hot | 30.68 | 53.48 | 34.15 | 30.21 | 30.65 | 53.13 | 34.16 | 30.21 |
+| tt | 30.63 | 53.96 | 34.20 | 30.24 | 30.59 | 53.29 | 34.21 | 30.23 |
+| ss_cold | 30.60 | 54.84 | 34.26 | 30.28 | 30.53 | 53.71 | 34.29 | 30.27 |
+| ff_hot | 30.67 | 53.49 | 34.15 | 30.21 | 30.65 | 53.14 | 34.16 | 30.21 |
 
-THD moved from -96.9 dBc on the schematics to -79.8 dBc on the extracted blocks, because the extracted
-clkgen's phases come later and slower; the datasheet's section Netlist views sets the main rows of both views side
-by side and gives the cause of each move above a tenth of its margin.
+The bench converter's own reading is printed beside each figure: at tt it reads the 1 kHz gain error as
++0.0022 dB and THD as -79.9 dBc, 3.3 dB worse than vout, because its minimum-length gate injects a charge that
+follows the signal (datasheet, Converter timing). The margins at ss_cold in phase 2 moved from the run before
+(pm_int2_half_rate's greatest from 92.3 to 81.9 deg), because the held phase 2 now has a DC path for C7's
+plate, where ngspice's transient fallback had stopped before the loop settled (design notes, Held phase 2 of the
+loop benches). The datasheet's section
+Netlist views sets the main rows of the schematic and extracted views side by side and gives the cause of each
+move above a tenth of its margin.
 
 Figures that no row judges, from `signoff sim` of their benches on this machine on 2026-12-24 (sc_core
 extracted, the other blocks as schematics, before ota, bias_ref and clkgen were drawn): the supply current at the
@@ -121,7 +127,7 @@ half rate is 6.73 uA at tt, 1.2 V and 27 C at the trimmed code 8 (`make half-rat
 half-rate-noise`). With en low and the clock running the macro draws 5.4 nA at tt, 0.71 nA at ss_cold and
 147.9 nA at ff_hot (`make power-down`); the datasheet, section Power-down, names the devices that leak at ff_hot.
 
-The four planted faults of the macro's configuration fail their rows, as they must: the Miller capacitor drawn
+The three planted faults of signoff/sc_lowpass.toml fail their rows, as they must: the Miller capacitor drawn
 at a tenth of its length fails pm_int2, the OTA's second-stage source drawn at a tenth of its width fails thd
 (both rebuild the drawn and extracted OTA in their copy with `make extract`), and the settle counter declared four
 bits wide fails ctrl_bench. Each drawn block's configuration is judged by itself in the same way (`signoff run
@@ -136,6 +142,16 @@ row runs on its extracted netlist.
 | clkgen | clk_chain: latest phase edge after the clk edge, ss_cold | at most 500 ns | 378.0 ns | 230.3 fF | none |
 | clkgen | clk_nonoverlap: least non-overlap, ff_hot | at least 100 ns | 164.3 ns | | |
 
+The drawn macro is judged as one cell by signoff/sc_lowpass_macro.toml (`signoff run` at commit 29582a2 on
+this machine on 2026-12-25, SIGNOFF PASS): the kit's DRC is clean, signoff's LVS matches circuit/sc_lowpass.spice
+with the four blocks' netlists (224 devices, 108 nets), and two rows run at tt on the extracted macro with its
+fingers folded (953 instances extracted, 613 after folding) and the benches' wire loads off. macro_gain_1k, the
+1 kHz gain error of filter_1k within 0.3 dB, whose post also checks every phase edge, reads +0.0082 dB (THD at
+vout -83.3 dBc). macro_coupling, the charge equations' least attenuation over the macro's extracted matrix in
+each phase minus the counts', must stay within 0.05 dB of the array's own -0.169 dB and reads -0.187 dB. Its
+planted slip, a vin run laid at minimum space beside OTA1's vg1 column (tests/faults/vin_beside_vg1.patch,
+4.7 fF), moves it to -0.088 dB and fails, while the 1 kHz gain of the slipped macro still reads +0.0083 dB.
+
 sc_core's virtual-ground islands load their OTAs with 274.6 to 280.8 fF (vg2, phase 1) and 177.6 to 183.9 fF
 (vg1, phase 2), from the run of 2026-12-24 on the same array.
 
@@ -147,10 +163,11 @@ signoff/pending lists every figure not yet met and every part not yet built, and
 
 Run times: each ngspice run is single-threaded, and the long benches run at chgtol = 1e-12 (design notes, Run
 time on the extracted blocks). In the run above, with every block extracted and up to eight runs sharing the
-machine's eight cores, each filter_1k and filter_stop run took 121 to 153 s of CPU (ngspice's transient
-analysis time) in 89,175 to 93,504 Newton iterations, the three filter_1k runs inside the model bench 126 to
-142 s, and each half-rate run of 3.76 ms 149 to 173 s in 97,160 to 99,724 iterations. The longest was
-half_rate_stop at ff_hot and 6 kHz, 172.8 s, under the 3.5 minutes that a long run may take. Before chgtol was
+machine's eight cores, each filter_1k and filter_stop run took 105.5 to 121.2 s of CPU (ngspice's transient
+analysis time) in 87,584 to 92,957 Newton iterations, the three filter_1k runs inside the model bench 108.4 to
+115.9 s, and each half-rate run of 3.76 ms 107.2 to 129.7 s in 95,160 to 99,468 iterations. The longest was
+half_rate_stop at ss_cold and 8 kHz, 129.7 s. filter_1k on the extracted macro took 119.3 s in 91,380
+iterations in its configuration's run. Every long run stays under the 3.5 minutes that it may take. Before chgtol was
 set, filter_1k at tt took 151,899 iterations and 264.5 s on the extracted blocks. The time of a run depends on
 the machine's load, and its work is given by the count.
 `.ci/run` on a clean clone of commit 16242c6 with an empty HOME and a minimal PATH (`env -i
@@ -377,9 +394,9 @@ unity-gain frequency times its feedback factor, in the order OTA1 phase 1, phase
 
 | Corner | Model (dB) | Transistors (dB) | gain_diff_db | Crossovers (kHz) | Crossovers, half high (kHz) | Slew, rise and fall (V/us) | Slew, half high (V/us) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.8565 | -0.8489 | -0.0075 | 459.8, 286.5, 293.2, 559.6 | 239.8, 148.3, 154.3, 279.9 | OTA1 0.234, 0.235; OTA2 0.186, 0.224 | OTA1 0.117, 0.118; OTA2 0.095, 0.114 |
-| ss_cold | -0.8558 | -0.8502 | -0.0056 | 370.4, 227.0, 234.4, 440.3 | 192.0, 117.2, 122.8, 221.6 | OTA1 0.156, 0.156; OTA2 0.128, 0.150 | OTA1 0.079, 0.079; OTA2 0.065, 0.077 |
-| ff_hot | -0.8573 | -0.8387 | -0.0186 | 535.7, 342.1, 345.4, 655.8 | 283.8, 178.2, 183.7, 333.1 | OTA1 0.321, 0.328; OTA2 0.246, 0.308 | OTA1 0.162, 0.167; OTA2 0.126, 0.159 |
+| tt | -0.8565 | -0.8433 | -0.0132 | 459.5, 286.4, 293.1, 559.2 | 239.6, 148.2, 154.3, 279.7 | OTA1 0.234, 0.235; OTA2 0.186, 0.224 | OTA1 0.117, 0.118; OTA2 0.095, 0.114 |
+| ss_cold | -0.8558 | -0.8450 | -0.0108 | 370.2, 227.0, 234.4, 440.0 | 191.9, 117.1, 122.8, 221.5 | OTA1 0.156, 0.156; OTA2 0.128, 0.150 | OTA1 0.079, 0.079; OTA2 0.065, 0.077 |
+| ff_hot | -0.8573 | -0.8424 | -0.0148 | 535.4, 342.0, 345.3, 655.3 | 283.7, 178.1, 183.6, 332.9 | OTA1 0.321, 0.328; OTA2 0.246, 0.308 | OTA1 0.162, 0.167; OTA2 0.126, 0.159 |
 
 With half high every crossover and slew rate falls to 0.50 to 0.53 of its full-rate value, as the halved branch
 currents give.
@@ -389,19 +406,20 @@ doc/model_response.txt):
 
 | Figure | Model | Transistors | Model minus transistors |
 |---|---|---|---|
-| 1 kHz gain, 250 mV peak (dB) | -0.856 | -0.849 | -0.008 |
+| 1 kHz gain, 250 mV peak (dB) | -0.856 | -0.843 | -0.013 |
 | attenuation at 12 kHz (dB) | 30.28 | 30.63 | -0.35 |
-| attenuation at 14 kHz (dB) | 53.50 | 53.95 | -0.45 |
+| attenuation at 14 kHz (dB) | 53.50 | 53.96 | -0.46 |
 | attenuation at 16 kHz (dB) | 34.59 | 34.20 | +0.39 |
 | attenuation at 19 kHz (dB) | 30.44 | 30.24 | +0.20 |
 
 The model has none of the switches' charge injection, the couplings of the array beyond C1 to C7 or the
-converter's load, so its stopband figures are an estimate. At the half rate the model's 500 Hz gain is 0.008 dB
-below the transistors' and its attenuation at 6, 7, 8 and 9.5 kHz within 0.51 dB of theirs
+converter's load, so its stopband figures are an estimate. At the half rate the model's 500 Hz gain is 0.013 dB
+below the transistors' and its attenuation at 6, 7, 8 and 9.5 kHz within 0.50 dB of theirs
 (doc/model_response_half.txt, same parameters and run).
 
 The model's THD at 1 kHz, tt, against transistor filter_1k runs at the same amplitudes (`make
-model-thd-compare`, doc/model_thd_compare.csv, transistor runs of 2026-12-24 with sc_core extracted):
+model-thd-compare`, doc/model_thd_compare.csv, transistor runs of 2026-12-24 with sc_core extracted, read through
+the bench converter):
 
 | Amplitude (mV peak) | Model (dBc) | Transistors (dBc) | Model minus transistors (dB) |
 |---|---|---|---|
@@ -410,8 +428,8 @@ model-thd-compare`, doc/model_thd_compare.csv, transistor runs of 2026-12-24 wit
 | 350 | -88.4 | -86.8 | -1.6 |
 
 Above -90 dBc the two agree within 1.6 dB. Below it the transistors keep a floor near -100 dBc that the model
-lacks (datasheet, Real-number model). On the extracted blocks the transistors give -79.8 dBc at 250 mV (Results),
-32 dB above the model; the comparison was not run again on them. The plots doc/model_response.png, doc/model_response_half.png and
+lacks (datasheet, Real-number model). On the extracted blocks, read at vout, the transistors give -83.1 dBc at
+250 mV (Results), 28.9 dB above the model; the comparison was not run again on them. The plots doc/model_response.png, doc/model_response_half.png and
 doc/model_thd.png are drawn by `python3 -m sclp.plots` from the files of `make model-response` and `make
 model-thd`, and doc/model_thd_compare.png by `make model-thd-compare`.
 
