@@ -513,9 +513,9 @@ The main rows on two netlist views, least and greatest over the corners at which
 signoff/sc_lowpass.toml ... --schematic --samples 0`` of filter_1k, filter_stop, trim, noise, ota_loop,
 half_rate_gain and half_rate_stop at tt, ss_cold and ff_hot) on this machine on 2026-12-25, doc/views_schematic.csv.
 "Extracted" is the run of the electrical characteristics, with every block extracted, doc/views_extracted.csv.
-Both runs keep the top level's estimated wire loads between blocks, and both run at the same solver options. The
-last column is the larger move of either end of the range, divided by the schematics' distance from the
-nearer limit. The table is written by ``make views`` (``python3 -m sclp.views``).
+Both runs keep the benches' estimated wire loads between blocks, read gain, THD and attenuation at vout, and run
+at the same solver options. The last column is the larger move of either end of the range, divided by the
+schematics' distance from the nearer limit. The table is written by ``make views`` (``python3 -m sclp.views``).
 
 .. include:: views_table.rst
 
@@ -524,32 +524,33 @@ Four rows move by more than a tenth of their margin. Each cause below was found 
 of signoff/sc_lowpass.toml with that block's layout keys taken out (the copies are not kept).
 
 thd
-   -96.9 dBc on the schematics, -79.8 dBc extracted, still 24.8 dB inside its limit. filter_1k at tt gave -95.9
-   dBc with clkgen on its schematic and -79.1 dBc with the OTAs on theirs, and -96.2 dBc with only sc_core
-   extracted, so the whole move comes from the extracted clkgen. Its phases start 21 ns later (273.7 against
-   252.8 ns after the clk edge at tt) and its edges are slower, which changes the signal-dependent charge that
-   the switches and the bench converter's minimum-length sampling gate inject (design review, V3). The 1 kHz
-   gain moves with it, from +0.0071 dB with clkgen on its schematic to +0.0022 dB. thd_half_rate moves from -92.5
-   to -79.5 dBc for the same reason; no swap run was made at the half rate.
+   -86.6 dBc on the schematics, -83.1 dBc extracted, still 28.1 dB inside its limit. filter_1k at tt gave
+   -87.3 dBc with clkgen on its schematic and -81.6 dBc with the OTAs on theirs, so the move comes from the
+   extracted clkgen. Its phases start 23 ns later (274.4 against 251.4 ns after the clk edge at tt) and its
+   edges are slower, which changes the signal-dependent charge that the switches inject. The 1 kHz gain moves
+   with it, from +0.0042 dB with clkgen on its schematic to +0.0078 dB. With clkgen on its schematic the bench
+   converter read -96.2 dBc, 9 dB better than vout, because its own injection then cancelled part of the
+   macro's second harmonic (design review, V3). thd_half_rate moves from -85.7 to -83.2 dBc; no swap run was
+   made at the half rate.
 
 atten and atten_half_rate
    The least attenuation moves by 0.14 dB (30.35 to 30.21 dB, ff_hot at 19 kHz and at 9.5 kHz), 0.06 of its
-   margin. The large shift is the depth of the notch at 14 kHz (7 kHz at the half rate), which falls by 1.6 to 2.5
+   margin. The large shift is the depth of the notch at 14 kHz (7 kHz at the half rate), which falls by 1.0 to 2.4
    dB. At the notch the output is the residue of a near-cancellation, about 0.2 % of the input, so a small move
-   of the zero changes it by decibels. filter_stop at tt and 14 kHz gave 56.42 dB on the schematics and 53.95 dB
-   extracted, 55.73 dB with sc_core on its schematic, 54.84 dB with clkgen on its schematic, 53.88 dB with the
-   OTAs on theirs and 53.95 dB with bias_ref on its own: the extracted capacitance matrix of sc_core, which moves
-   the zero (core_atten of signoff/sc_core.toml, -0.13 to -0.22 dB), and the later phases of clkgen. The half
-   rate was not swapped.
+   of the zero changes it by decibels. In swap runs made before the output was read at vout, filter_stop at tt
+   and 14 kHz gave 56.42 dB on the schematics and 53.95 dB extracted, 55.73 dB with sc_core on its schematic,
+   54.84 dB with clkgen on its schematic, 53.88 dB with the OTAs on theirs and 53.95 dB with bias_ref on its
+   own: the extracted capacitance matrix of sc_core, which moves the zero (core_atten of signoff/sc_core.toml,
+   -0.13 to -0.22 dB), and the later phases of clkgen. The attenuation read at vout differs from the converter's
+   reading by under 0.005 dB. The half rate was not swapped.
 
 pm_int2
-   The least moves from 76.5 to 74.6 deg (ff_hot, phase 1) and the greatest from 94.6 to 90.2 deg. ota_loop at tt
-   in phase 2 gave 93.4 deg on the schematics and 89.0 deg extracted, 91.9 deg with sc_core on its schematic,
-   90.5 deg with the OTAs on theirs, and 89.0 deg with clkgen or bias_ref on its schematic. The extracted plate
-   and wire capacitance of sc_core at OTA2's output and the OTA's own 292.5 fF of wiring load the second stage
-   and lower the non-dominant pole. At ss_cold in phase 2 the held operating point is found only by ngspice's
-   transient fallback, which left u1 at 0.34 V in the extracted run and in three of the four swap runs, and
-   at 0.46 V with bias_ref on its schematic, so that corner's figure also follows where the fallback lands (design review, V1).
+   The least moves from 76.5 to 74.6 deg (ff_hot, phase 1) and the greatest from 94.9 to 90.9 deg (ss_cold,
+   phase 2). In swap runs made before the held phase 2 had its DC path for C7's plate, which moved the tt
+   figures by under 0.05 deg, ota_loop at tt in phase 2 gave 93.4 deg on the schematics and 89.0 deg extracted,
+   91.9 deg with sc_core on its schematic, 90.5 deg with the OTAs on theirs, and 89.0 deg with clkgen or
+   bias_ref on its schematic. The extracted plate and wire capacitance of sc_core at OTA2's output and the OTA's
+   own 292.5 fF of wiring load the second stage and lower the non-dominant pole.
 
 Extracted macro
 ---------------

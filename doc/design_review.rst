@@ -399,12 +399,13 @@ extracted, the other blocks as schematics).
      - misstates THD
      - The posts read vout 100 ns before the rising clk edge that ends phase 2, with the converter kept as its
        load, and print the converter's reading beside each figure (conv_gain_err_db, conv_thd_dbc,
-       conv_atten_db). On the extracted blocks the converter no longer cancels: it reads 3 to 5 dB worse than
-       vout and adds a third harmonic of its own (design notes, Output read at vout). The datasheet, section
+       conv_atten_db). On the extracted blocks the converter no longer cancels: its THD reads 3.3 to 5.4 dB
+       worse than vout's (-79.9 against -83.1 dBc at tt, -71.7 against -77.1 dBc at ss_cold) and it adds a
+       third harmonic of its own (design notes, Output read at vout). The datasheet, section
        Converter timing, states what such a gate adds.
      - tests/test_post.py (vout read before the edge, the converter's charge showing only in its own figures,
-       a missing vout column failing); both readings of every filter run in ``signoff run
-       signoff/sc_lowpass.toml``
+       a missing vout column failing); both readings of every filter run in ``make signoff`` at commit 29582a2,
+       2026-12-25
    * - W1
      - The top level's LVS netlist held the ideal wire-load capacitors cw_ib1 to cw_p2eb, so the macro could
        never pass LVS.

@@ -194,19 +194,20 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make filter` | installs the Python packages, draws and extracts the blocks, runs the whole filter at tt and prints its figures |
-| `make test` | the test command: builds the sizing tables, checks the generated capacitors, runs pytest, draws the four blocks, measures the project's own layout rules on them and folds the extracted transistor blocks, then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make test` | the test command: builds the sizing tables, checks the generated capacitors, runs pytest, draws the four blocks and the macro, measures the project's own layout rules on them, extracts and folds them, checks the benches' wire loads against the macro's extraction, then `signoff run` on every configuration in signoff/, and prints the pending list |
 
 Parts of it run alone:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws build/layout/CELL.gds for sc_core (from the counts table), ota, bias_ref and clkgen, each with its own script layout/CELL.py |
-| `make rules` | measures MIM.i, LU.b and the wide-metal spacings on the four drawn blocks (layout/rules.py), which the kit's KLayout deck does not check |
-| `make extract` | `signoff extract` of ota, bias_ref and clkgen from their own configurations, and `python3 -m sclp.fold`, which folds each netlist's parallel fingers into the schematic's transistors in build/extracted/CELL_folded.spice, the netlists that the extracted keys of signoff/sc_lowpass.toml name |
-| `make pictures` | the PNG of each drawn block in doc/ (layout/picture.py); by hand, never by CI |
+| `make layout` | draws build/layout/CELL.gds for sc_core (from the counts table), ota, bias_ref and clkgen, each with its own script layout/CELL.py, and then the macro build/layout/sc_lowpass.gds from them (layout/sc_lowpass.py, which refuses a pin set that differs from the top level's ports or lies off the outline's edge) |
+| `make rules` | measures MIM.i, LU.b and the wide-metal spacings on the four drawn blocks and the macro (layout/rules.py), which the kit's KLayout deck does not check |
+| `make extract` | `signoff extract` of ota, bias_ref, clkgen and sc_core from their own configurations and of the macro from signoff/sc_lowpass_macro.toml, and `python3 -m sclp.fold`, which folds the parallel fingers of ota, bias_ref, clkgen and the macro into the schematic's transistors in build/extracted/CELL_folded.spice, the netlists that the extracted keys name |
+| `make wire-loads` | the benches' wire loads between blocks (bench/wire_loads.spice) against what the macro's extraction adds to each net (`python3 -m sclp.wire_loads`); fails on a net with no estimate or one under its extraction |
+| `make pictures` | the PNG of each drawn block and of the macro with its blocks named in doc/ (layout/picture.py); by hand, never by CI |
 | `make views-schematic` | the main rows on the schematics of every block at tt, ss_cold and ff_hot, into doc/views_schematic.csv, for the datasheet's table of netlist views; by hand, never by CI |
 | `make views` | the datasheet's table of netlist views (doc/views_table.rst, written by `python3 -m sclp.views`) from doc/views_schematic.csv and the values of a finished run on the extracted blocks (`RUN`, build/signoff/sc_lowpass/spec by default), which it copies to doc/views_extracted.csv; by hand, never by CI |
-| `make held` | regenerates bench/held_top.spice from the top level (`make check-held` compares them) |
+| `make held` | regenerates bench/held_top.spice from the top level and the wire loads (`make check-held` compares them) |
 | `make ctrl` | the control logic's three benches (ctrl_reset, ctrl_bench, ctrl_flow) through `signoff sim`, into build/ctrl |
 | `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges; run once by hand and never by CI, results in doc/crossings.rst |
 | `make model-response` | the model's response at tt from 100 Hz to 19 kHz at 40 kHz and from 50 Hz to 9.5 kHz at 20 kHz into doc/model_response.csv and doc/model_response_half.csv, and its passband gain and stopband attenuation against a full run's transistor figures (`RUN`, build/signoff/sc_lowpass/spec by default) in doc/model_response.txt and doc/model_response_half.txt; by hand, never by CI |
