@@ -170,10 +170,11 @@ half_rate_stop at ss_cold and 8 kHz, 129.7 s. filter_1k on the extracted macro t
 iterations in its configuration's run. Every long run stays under the 3.5 minutes that it may take. Before chgtol was
 set, filter_1k at tt took 151,899 iterations and 264.5 s on the extracted blocks. The time of a run depends on
 the machine's load, and its work is given by the count.
-`.ci/run` on a clean clone of commit 16242c6 with an empty HOME and a minimal PATH (`env -i
-HOME=... PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk .ci/run`) on this machine on 2026-12-25 took 19
-minutes 25 seconds of wall time, with SIGNOFF PASS on all five configurations (the macro's spec 22 of 22 in
-896 s, its three faults in 114 s) and an empty pending list.
+`.ci/run` on a clean clone of commit 569360a with an empty HOME and a minimal PATH (`env -i
+HOME=... PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk .ci/run`) on this machine on 2026-12-25 took 21
+minutes 53 seconds of wall time, with SIGNOFF PASS on all six configurations (signoff/sc_lowpass.toml's spec 22
+of 22 in 888 s and its three faults in 122 s, the drawn macro's spec 3 of 3 in 104 s and its fault in 22 s), no
+transient-fallback note and an empty pending list.
 
 Tools
 -----
