@@ -8,7 +8,7 @@ from pathlib import Path
 
 import gdstk
 
-from layout.kit import box, kit_cells, label, square
+from layout.kit import LAYERS, box, kit_cells, label, square
 from sclp.held import subcircuit
 
 BLOCKS = ["sc_core", "ota", "bias_ref", "clkgen"]
@@ -27,36 +27,22 @@ BIAS_AT = (211.5, -195.0)
 DECOUPLE_AT = (167.0, -83.0)
 DECOUPLE_SIDE = 36.46
 
-# ota pins along its top edge once turned, from its origin
-OTA_PINS = {"vss": 10.0, "half": 19.05, "inp": 21.05, "inn": 22.05, "out": 41.1, "ib": 43.1, "vdd": 45.1}
+# where each block's pins are along its pin edge is read from its own labels (the y of each label in the
+# block's frame); the ends of the metal that the macro continues are given here
 OTA_PIN_Y = OTA_Y + 7.7
-
-# sc_core's channel buses, gate-row clock buses and rails
-BUS_Y = {"u1": -18.4, "vg1": -22.0, "vg2": -25.6, "vout": -28.0, "vin": -31.6, "agnd": -32.8,
-         "p1b": -35.8, "p2b": -37.0, "p1eb": -38.2, "p2eb": -39.4,
-         "p1": -48.5, "p2": -49.7, "p1e": -50.9, "p2e": -52.1}
+CORE_NETS = {"u2": "vout"}
 BUS_LEFT = {"vout": 7.85, "vin": -0.15, "agnd": -4.3}
 BUS_RIGHT = {"p2": 36.89, "p2b": 36.89}
-CORE_VSS = (-14.5, -16.0)
-CORE_VDD = (-1.0, -40.6)
-
-# clkgen pins along its edges once transposed, from its origin
-CLKGEN_OUTPUTS = {"p2eb": 24.05, "p2e": 24.65, "p2b": 25.25, "p2": 25.85, "p1eb": 26.45, "p1e": 27.05,
-                  "p1b": 27.65, "p1": 28.25}
-CLKGEN_INPUTS = {"clk": 22.85, "en": 23.45}
-CLKGEN_RAILS = {"vss": 4.25, "vdd": 32.95}
+CORE_VSS_X, CORE_VDD_X = -14.5, -1.0
+CLKGEN_INPUTS = ("clk", "en")
 CLKGEN_TOP, CLKGEN_BOTTOM = 127.17, -1.0
-
-# bias_ref pins along its bottom edge once transposed, from its origin
-BIAS_PINS = {"vdd": 36.5, "vss": 37.2, "en": 37.9, "trim0": 38.6, "trim1": 39.3, "trim2": 40.0, "trim3": 40.7,
-             "ib1": 41.4, "ib2": 42.1}
 BIAS_BOTTOM = -5.0
 
 # agnd strips between OTA1's vg1 and u1 columns and the array's top5 taps beside them, up to the channel's
 # agnd track above vg1
 SHIELD_OFFSETS = {"inn": 0.775, "out": -0.79}
-SHIELD_TOP = {"inn": -20.8, "out": -19.0}
 AGND_TRACK_Y = -20.8
+SHIELD_TOP = {"inn": AGND_TRACK_Y, "out": -19.0}
 
 # the band between the channel and the OTAs: metal3 tracks, with vss strips on both sides of each bias line,
 # and the metal5 supply straps from ring side to ring side
@@ -110,20 +96,27 @@ def stack(cell, x, y, bottom, top):
 
 def blocks(library):
     """The drawn blocks, their kit cells renamed per block so that two blocks' PCells never share a name, and
-    their port labels dropped, because the macro's own nets join them."""
-    found = {}
+    their port labels dropped, because the macro's own nets join them; and the labels' places by name and
+    layer."""
+    found, places = {}, {}
     for block in BLOCKS:
         read = gdstk.read_gds(f"build/layout/{block}.gds")
         tops = read.top_level()
         if len(tops) != 1 or tops[0].name != block:
             raise ValueError(f"build/layout/{block}.gds holds {[cell.name for cell in tops]}, not {block} alone")
+        places[block] = {(text.text, text.layer): tuple(text.origin) for text in tops[0].labels}
         for cell in read.cells:
             if cell is not tops[0]:
                 cell.name = f"{block}_{cell.name}"
             cell.remove(*cell.labels)
             library.add(cell)
         found[block] = tops[0]
-    return found
+    return found, places
+
+
+def along(places, layer):
+    """{port: its place along the pin edge} of one block's labels on one metal."""
+    return {name: y for (name, number), (_, y) in places.items() if number == LAYERS[layer][0]}
 
 
 def check_pins(cell, edge, ports):
@@ -155,7 +148,14 @@ def check_pins(cell, edge, ports):
 
 def draw(out):
     library = gdstk.Library("sc_lowpass_lib", unit=1e-6, precision=1e-9)
-    found = blocks(library)
+    found, places = blocks(library)
+    ota_pins = along(places["ota"], "metal3")
+    clock_pins = along(places["clkgen"], "metal3")
+    clock_inputs = {net: clock_pins.pop(net) for net in CLKGEN_INPUTS}
+    clock_rails = along(places["clkgen"], "metal1")
+    bias_pins = along(places["bias_ref"], "metal3")
+    bus_y = {CORE_NETS.get(net, net): y for net, y in along(places["sc_core"], "metal3").items()}
+    core_vdd_y = along(places["sc_core"], "metal1")["vdd"]
     kit = kit_cells(library, {"decouple": ("cmim", {"w": f"{DECOUPLE_SIDE}u", "l": f"{DECOUPLE_SIDE}u"})})
     top = library.new_cell("sc_lowpass")
 
@@ -197,10 +197,10 @@ def draw(out):
             square(top, "topvia1", x, y, CUT["topvia1"])
 
     # sc_core: vss to the ring's left side, vdd rail up to its strap
-    x, y = CORE_VSS
+    x, y = CORE_VSS_X, bus_y["vss"]
     run(top, "metal3", x, y, ring["vss"][0], y)
     stack(top, ring["vss"][0], y, "metal3", "topmetal1")
-    x, y = CORE_VDD
+    x, y = CORE_VDD_X, core_vdd_y
     column = x - 1.5
     run(top, "metal1", x, y, column, y)
     stack(top, column, y, "metal1", "metal4")
@@ -214,26 +214,27 @@ def draw(out):
                    "out": ("u1" if name == "xota1" else "vout", "bus"),
                    "ib": ("ib1" if name == "xota1" else "ib2", "band")}
         for pin, (net, kind) in targets.items():
-            pin_x = x + OTA_PINS[pin]
-            target = {"bus": BUS_Y, "band": BAND, "strap": STRAP_Y}[kind][net]
+            pin_x = x + ota_pins[pin]
+            target = {"bus": bus_y, "band": BAND, "strap": STRAP_Y}[kind][net]
             square(top, "via3", pin_x, OTA_PIN_Y, CUT["via3"])
             run(top, "metal4", pin_x, OTA_PIN_Y, pin_x, target)
-            square(top, "via4" if kind == "strap" else "via3", pin_x, target, CUT["via3"])
+            cut = "via4" if kind == "strap" else "via3"
+            square(top, cut, pin_x, target, CUT[cut])
 
     for pin, offset in SHIELD_OFFSETS.items():
-        x = OTA_X["xota1"] + OTA_PINS[pin] + offset
-        run(top, "metal4", x, BUS_Y["agnd"], x, SHIELD_TOP[pin])
-        for y in (BUS_Y["agnd"], AGND_TRACK_Y):
+        x = OTA_X["xota1"] + ota_pins[pin] + offset
+        run(top, "metal4", x, bus_y["agnd"], x, SHIELD_TOP[pin])
+        for y in (bus_y["agnd"], AGND_TRACK_Y):
             square(top, "via3", x, y, CUT["via3"])
 
     # band tracks from the OTA pins to the columns
     ota1, ota2 = OTA_X["xota1"], OTA_X["xota2"]
-    run(top, "metal3", ota1 + OTA_PINS["ib"], BAND["ib1"], COLUMN_X["ib1"], BAND["ib1"])
-    run(top, "metal3", ota2 + OTA_PINS["ib"], BAND["ib2"], COLUMN_X["ib2"], BAND["ib2"])
+    run(top, "metal3", ota1 + ota_pins["ib"], BAND["ib1"], COLUMN_X["ib1"], BAND["ib1"])
+    run(top, "metal3", ota2 + ota_pins["ib"], BAND["ib2"], COLUMN_X["ib2"], BAND["ib2"])
     for shield in ("vss_a", "vss_b", "vss_c"):
-        run(top, "metal3", ota1 + OTA_PINS["ib"] - 0.8, BAND[shield], COLUMN_X["vss"], BAND[shield])
+        run(top, "metal3", ota1 + ota_pins["ib"] - 0.8, BAND[shield], COLUMN_X["vss"], BAND[shield])
         square(top, "via3", COLUMN_X["vss"], BAND[shield], CUT["via3"])
-    run(top, "metal3", COLUMN_X["half"], BAND["half"], ota2 + OTA_PINS["half"], BAND["half"])
+    run(top, "metal3", COLUMN_X["half"], BAND["half"], ota2 + ota_pins["half"], BAND["half"])
 
     # decoupling capacitor: its top plate (agnd) by TopMetal2 to a stack above it and a wide run to the agnd bus,
     # its bottom plate (vss) joined to the vss strap in Metal5
@@ -243,26 +244,26 @@ def draw(out):
     square(top, "topvia2", stack_x, cap_top - 1.5, CUT["topvia2"])
     box(top, "topmetal2", stack_x - 1.0, cap_top - 2.45, stack_x + 1.0, stack_y + 0.95)
     stack(top, stack_x, stack_y, "metal4", "topmetal2")
-    run(top, "metal4", stack_x, stack_y, stack_x, BUS_Y["agnd"], 1.0)
-    square(top, "via3", stack_x, BUS_Y["agnd"], CUT["via3"])
+    run(top, "metal4", stack_x, stack_y, stack_x, bus_y["agnd"], 1.0)
+    square(top, "via3", stack_x, bus_y["agnd"], CUT["via3"])
     box(top, "metal5", cap_x + DECOUPLE_SIDE - 6.0, cap_top, cap_x + DECOUPLE_SIDE - 2.0, STRAP_Y["vss"])
 
     # clkgen: each phase up to its gate-row bus, p2 and p2b on to the bottom edge, the rails down to the ring
     clock_x, clock_y = CLKGEN_AT
-    for net, offset in CLKGEN_OUTPUTS.items():
+    for net, offset in clock_pins.items():
         x, y = clock_x + offset, clock_y + CLKGEN_TOP - 0.3
         square(top, "via3", x, y, CUT["via3"])
-        run(top, "metal4", x, y, x, BUS_Y[net])
-        square(top, "via3", x, BUS_Y[net], CUT["via3"])
+        run(top, "metal4", x, y, x, bus_y[net])
+        square(top, "via3", x, bus_y[net], CUT["via3"])
     for net in ("p2", "p2b"):
-        run(top, "metal3", BUS_RIGHT[net], BUS_Y[net], COLUMN_X[net], BUS_Y[net])
-        square(top, "via3", COLUMN_X[net], BUS_Y[net], CUT["via3"])
-        run(top, "metal4", COLUMN_X[net], BUS_Y[net], COLUMN_X[net], edge[1] + reach("metal4"))
-    for net, offset in CLKGEN_RAILS.items():
+        run(top, "metal3", BUS_RIGHT[net], bus_y[net], COLUMN_X[net], bus_y[net])
+        square(top, "via3", COLUMN_X[net], bus_y[net], CUT["via3"])
+        run(top, "metal4", COLUMN_X[net], bus_y[net], COLUMN_X[net], edge[1] + reach("metal4"))
+    for net, offset in clock_rails.items():
         x, y = clock_x + offset, ring[net][2]
         run(top, "metal1", x, clock_y + CLKGEN_BOTTOM, x, y)
         stack(top, x, y, "metal1", "topmetal2")
-    for net, offset in CLKGEN_INPUTS.items():
+    for net, offset in clock_inputs.items():
         x = clock_x + offset
         run(top, "metal3", x, clock_y + CLKGEN_BOTTOM + 0.5, x, edge[1] + reach("metal3", STRIP), STRIP)
 
@@ -274,19 +275,19 @@ def draw(out):
     # bias lines along the bottom to their columns beside the vss column
     bias_x, bias_y = BIAS_AT
     pin_y = bias_y + BIAS_BOTTOM
-    en_x = clock_x + CLKGEN_INPUTS["en"]
-    run(top, "metal3", en_x, EN_Y, bias_x + BIAS_PINS["en"], EN_Y, STRIP)
-    run(top, "metal3", bias_x + BIAS_PINS["en"], pin_y + 0.5, bias_x + BIAS_PINS["en"], EN_Y, STRIP)
+    en_x = clock_x + clock_inputs["en"]
+    run(top, "metal3", en_x, EN_Y, bias_x + bias_pins["en"], EN_Y, STRIP)
+    run(top, "metal3", bias_x + bias_pins["en"], pin_y + 0.5, bias_x + bias_pins["en"], EN_Y, STRIP)
     for pin in ("trim0", "trim1", "trim2", "trim3"):
-        x = bias_x + BIAS_PINS[pin]
+        x = bias_x + bias_pins[pin]
         run(top, "metal3", x, pin_y + 0.5, x, edge[1] + reach("metal3", STRIP), STRIP)
     for net in ("vdd", "vss"):
-        x = bias_x + BIAS_PINS[net]
+        x = bias_x + bias_pins[net]
         square(top, "via3", x, pin_y + 0.3, CUT["via3"])
         run(top, "metal4", x, pin_y + 0.3, x, ring[net][2])
         stack(top, x, ring[net][2], "metal4", "topmetal2")
     for net in ("ib1", "ib2"):
-        x, y = bias_x + BIAS_PINS[net], BIAS_RUN_Y[net]
+        x, y = bias_x + bias_pins[net], BIAS_RUN_Y[net]
         square(top, "via3", x, pin_y + 0.3, CUT["via3"])
         run(top, "metal4", x, pin_y + 0.3, x, y)
         square(top, "via4", x, y, CUT["via4"])
@@ -301,15 +302,15 @@ def draw(out):
 
     # analog pins on the left edge
     for net, x in BUS_LEFT.items():
-        run(top, "metal3", edge[0] + reach("metal3"), BUS_Y[net], x, BUS_Y[net])
+        run(top, "metal3", edge[0] + reach("metal3"), bus_y[net], x, bus_y[net])
 
     # pin labels at the edges
     for net in BUS_LEFT:
-        label(top, "metal3", net, edge[0] + 0.3, BUS_Y[net])
-    for net, x in (("clk", clock_x + CLKGEN_INPUTS["clk"]), ("en", en_x)):
+        label(top, "metal3", net, edge[0] + 0.3, bus_y[net])
+    for net, x in (("clk", clock_x + clock_inputs["clk"]), ("en", en_x)):
         label(top, "metal3", net, x, edge[1] + 0.3)
     for pin in ("trim0", "trim1", "trim2", "trim3"):
-        label(top, "metal3", pin, bias_x + BIAS_PINS[pin], edge[1] + 0.3)
+        label(top, "metal3", pin, bias_x + bias_pins[pin], edge[1] + 0.3)
     for net in ("p2", "p2b", "half"):
         label(top, "metal4", net, COLUMN_X[net], edge[1] + 0.3)
 

@@ -8,7 +8,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from .fold import lines_of, value
+from .fold import device, lines_of, value
 from .held import subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,13 +54,14 @@ def wiring(top_text, extracted):
     _, macro = capacitance(Path(extracted) / "sc_lowpass.spice")
     nets, leaves = set(pins), defaultdict(float)
     for line in body:
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("x") or fields[-1] == "cap_cmim" or "=" in fields[-1]:
+        if not line.lower().startswith("x"):
             continue
-        leaf_pins, leaf = capacitance(Path(extracted) / f"{fields[-1]}.spice")
-        connected = fields[1:-1]
+        name, connected, model, params = device(line)
+        if params:
+            continue
+        leaf_pins, leaf = capacitance(Path(extracted) / f"{model}.spice")
         if len(leaf_pins) != len(connected):
-            raise LoadError(f"{fields[0]} joins {len(connected)} nets, {fields[-1]} has {len(leaf_pins)} pins")
+            raise LoadError(f"{name} joins {len(connected)} nets, {model} has {len(leaf_pins)} pins")
         for pin, net in zip(leaf_pins, connected):
             leaves[net] += leaf.get(pin, 0.0)
             nets.add(net)
