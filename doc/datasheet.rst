@@ -106,7 +106,9 @@ Pins
      - agnd plus at most 250 mV peak, up to 1 kOhm source impedance
    * - vout
      - output
-     - valid through phase 2, read at the end of phase 2
+     - valid through phase 2, read at the end of phase 2; the figures hold for a converter sampling
+       capacitor of at most 2 pF, the bench converter's; a 10 pF converter fails OTA2's phase margin at
+       ff_hot with half high (Converter timing)
    * - p2, p2b
      - output
      - phase 2 and its complement, for the converter's sampling gate
@@ -120,6 +122,15 @@ connects before that plate has opened and reads about 9 mV low. The macro's benc
 2 pF capacitor behind a kit transmission gate (L = 0.13 um, top-plate sampled) driven by p2 and p2b, reset to
 agnd 3 us into phase 1. The figures of this datasheet are read at vout 100 ns before the rising clk edge that
 ends phase 2, with that converter as vout's load.
+
+The figures hold for a converter sampling capacitor of at most 2 pF, the bench converter's. A larger capacitor
+loads OTA2 in phase 2, and a 10 pF converter fails OTA2's phase margin at ff_hot with half high: 52.5 deg against
+the limit of 55 deg. That figure comes from a loop run outside the project's benches, which carry only the 2 pF
+converter: the macro with its blocks extracted, clk held in phase 2, OTA2's loop broken at its output by double
+injection, agnd and vin through 1 kOhm, the trimmed code (0100 at ff), and the bench converter's gate loaded by
+10 pF. With 10 pF it gave 55.5 deg at ff_hot at the full rate, and tt and ss_cold kept 57.6 and 65.6 deg;
+with 5 pF every case at tt, ss_cold and ff_hot, both rates, kept at least 64 deg. Every other row was run with
+the 2 pF converter only.
 
 The converter's own samples, read 1 us after the rising clk edge, carry the charge that its gate releases when p2
 falls, and that charge follows the signal. A minimum-length gate in the customer's converter therefore adds

@@ -59,7 +59,7 @@ Pins
 | half | input | static; high halves the current of each OTA for the 20 kHz clock; sc_ctrl switches it with the clock |
 | trim0 to trim3 | input | static trim code, trim3 is the MSB; 1000 after reset |
 | vin | input | agnd plus at most 250 mV peak |
-| vout | output | valid through phase 2 |
+| vout | output | valid through phase 2; the figures hold for a converter sampling capacitor of at most 2 pF, the bench converter's; a 10 pF converter fails OTA2's phase margin at ff_hot with half high (datasheet, Converter timing) |
 | p2, p2b | output | phase 2 and its complement, for the converter's sampling gate |
 
 The converter must sample vout only while p2 is high, because C7's top plate opens at the start of phase 2.
